@@ -1,0 +1,40 @@
+LOGIC_RTL := rtl/durtrim_logic.sv
+LOGIC_BUILD := build/logic
+LOGIC_NETLIST := $(LOGIC_BUILD)/durtrim_logic.v
+LOGIC_SPICE := $(LOGIC_BUILD)/durtrim_logic.spice
+LOGIC_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LOGIC_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: logic logic-test logic-rtl-sim logic-gate-sim logic-spice-sim
+
+logic: $(LOGIC_SPICE)
+
+# ABC writes its scratch files under TMPDIR.
+$(LOGIC_NETLIST): $(LOGIC_RTL) scripts/logic_synth.tcl $(LOGIC_LIBERTY)
+	@mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/yosys.log -c scripts/logic_synth.tcl -- $(LOGIC_RTL) $@
+
+$(LOGIC_SPICE): $(LOGIC_NETLIST) scripts/logic_to_spice.tcl $(LOGIC_CELLS)
+	tclsh scripts/logic_to_spice.tcl -cells $(LOGIC_CELLS) -source $(LOGIC_RTL) -cone durtrim_decoders stim_therm,trim_therm $(LOGIC_NETLIST) $@
+
+# generator test
+logic-test:
+	tclsh tests/logic_to_spice.test
+
+# Icarus bench on the RTL
+logic-rtl-sim:
+	@mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_BUILD)/logic_rtl_tb.vvp tests/logic_rtl_tb.sv $(LOGIC_RTL)
+	vvp -n $(LOGIC_BUILD)/logic_rtl_tb.vvp
+
+# the same bench on the gate netlist with the kit's unit-delay models
+logic-gate-sim: $(LOGIC_NETLIST)
+	iverilog -g2012 -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC_BUILD)/logic_gate_tb.vvp \
+		tests/logic_rtl_tb.sv $(LOGIC_NETLIST) $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v
+	vvp -n $(LOGIC_BUILD)/logic_gate_tb.vvp
+
+# ngspice bench on the transistor netlist, one thread, about five minutes
+logic-spice-sim: $(LOGIC_SPICE)
+	ngspice -b -o $(LOGIC_BUILD)/logic_spice.log tests/logic_spice.sp; \
+		status=$$?; grep -E '^(check|result)' $(LOGIC_BUILD)/logic_spice.log; exit $$status

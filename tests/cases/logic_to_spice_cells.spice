@@ -1,0 +1,14 @@
+* port order as in the kit's sky130_fd_sc_hd.spice, with the dfrtp_1 line continued
+
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+.ends
+
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+.ends
+
+.SUBCKT sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB
++ VPB VPWR Q
+.ENDS
+
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+.ends
