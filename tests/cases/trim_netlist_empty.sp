@@ -1,0 +1,1 @@
+* The placeholder circuit needs no project cells.

@@ -1,0 +1,418 @@
+package require Tcl 8.6
+
+# reading timing, sampled late in each amplify phase (the clock's low half)
+set clock_period 5e-6
+set sample_offset 4.9e-6
+set stop_time 5e-6
+set time_step 50e-9
+set samples 1
+
+# trim settings
+set known_imbalance 0.01
+set target_sensitivity 0.04
+set trim_temp 27
+set trim_vdd 1.8
+set corner_temps {-40 125}
+set corner_vdds {1.62 1.98}
+
+# seconds that one ngspice command may take
+set command_timeout 300
+
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
+
+namespace eval spice {
+    variable channel {}
+    variable transcript {}
+    variable count 0
+    variable event {}
+}
+
+proc spice::start {deck directory timeout} {
+    variable channel
+    variable transcript
+    set transcript [open [file join $directory ngspice.log] w]
+
+    # Run ngspice in the work folder with HOME there too, since it reads a .spiceinit there
+    # and keeps its command history in HOME.
+    set here [pwd]
+    set home [expr {[info exists ::env(HOME)] ? $::env(HOME) : {}}]
+    cd $directory
+    set ::env(HOME) $directory
+    set code [catch {open |[list ngspice -p $deck 2>@1] r+} result]
+    cd $here
+    if {$home eq {}} {
+        unset ::env(HOME)
+    } else {
+        set ::env(HOME) $home
+    }
+    if {$code} {
+        error "ngspice does not start: $result"
+    }
+    set channel $result
+    fconfigure $channel -blocking 0 -buffering line -translation lf
+
+    # loading
+    set lines [send {} $timeout "loading $deck"]
+    check $lines "loading $deck"
+    if {[lsearch -regexp $lines {^Circuit: }] < 0} {
+        error "ngspice loaded no circuit from $deck"
+    }
+}
+
+# Send commands and an echo marker, and return the lines printed before the marker.
+proc spice::send {commands timeout {what {}}} {
+    variable channel
+    variable count
+    incr count
+    set marker "@@trim_bench_marker_$count"
+    foreach command $commands {
+        puts $channel $command
+    }
+    puts $channel "echo $marker"
+    flush $channel
+    if {$what eq {}} {
+        set what "\"[join $commands {; }]\""
+    }
+    return [collect $marker $what $timeout]
+}
+
+# Read up to the marker, or to the end when the marker is empty.
+proc spice::collect {marker what timeout} {
+    variable channel
+    variable transcript
+    variable event
+    set lines {}
+    set deadline [expr {[clock milliseconds] + int(1000 * $timeout)}]
+    while {1} {
+        if {[gets $channel line] >= 0} {
+            puts $transcript $line
+            if {$marker ne {} && $line eq $marker} {
+                return $lines
+            }
+            if {![regexp {^ngspice [0-9]+ -> } $line]} {
+                lappend lines $line
+            }
+            continue
+        }
+        if {[eof $channel]} {
+            if {$marker eq {}} {
+                return $lines
+            }
+            set said [lrange [lsearch -all -inline -regexp $lines {\S}] end-2 end]
+            error "ngspice ended during $what: [join [lmap line $said {string trim $line}] { / }]"
+        }
+        set left [expr {$deadline - [clock milliseconds]}]
+        if {$left <= 0} {
+            error "ngspice gave no answer in $timeout s to $what"
+        }
+        set event {}
+        fileevent $channel readable [list set [namespace current]::event readable]
+        set timer [after $left [list set [namespace current]::event timeout]]
+        vwait [namespace current]::event
+        after cancel $timer
+        fileevent $channel readable {}
+    }
+}
+
+proc spice::check {lines what} {
+    set pattern {(?i)(^|[^a-z])error|aborted|fatal|failed!|timestep too small|transient op started|there aren't any circuits}
+    foreach line $lines {
+        if {[regexp $pattern $line]} {
+            error "ngspice failed at $what: [string trim $line]"
+        }
+    }
+}
+
+proc spice::run {commands timeout} {
+    set lines [send $commands $timeout]
+    check $lines [join $commands {; }]
+    return $lines
+}
+
+proc spice::measure {name command timeout} {
+    set lines [run [list $command] $timeout]
+    set values {}
+    foreach line $lines {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1} {
+        error "ngspice gave no single value for \"$command\": [join $lines { / }]"
+    }
+    set value [lindex $values 0]
+    if {![trim::finite $value]} {
+        error "ngspice gave \"$value\" for \"$command\""
+    }
+    return [expr {double($value)}]
+}
+
+proc spice::stop {timeout} {
+    variable channel
+    variable transcript
+    puts $channel quit
+    flush $channel
+    collect {} quit $timeout
+
+    # A pipe closed in blocking mode reports the exit status of ngspice.
+    fconfigure $channel -blocking 1
+    set code [catch {close $channel} result]
+    set channel {}
+    close $transcript
+    set transcript {}
+    if {$code} {
+        error "ngspice quit with an error: $result"
+    }
+}
+
+proc spice::kill {} {
+    variable channel
+    variable transcript
+    if {$channel ne {}} {
+        foreach process [pid $channel] {
+            catch {exec kill $process}
+        }
+
+        # Close in blocking mode so that the killed ngspice is reaped.
+        catch {fconfigure $channel -blocking 1}
+        catch {close $channel}
+        set channel {}
+    }
+    if {$transcript ne {}} {
+        catch {close $transcript}
+    }
+}
+
+namespace eval channel {
+    variable pending [dict create stim 0 trim 0 bridge balanced temp 27 vdd 1.8]
+    variable applied {}
+    variable label trim
+    variable readings {}
+    variable bridge_nodes 0
+    variable last_bridge {}
+}
+
+proc channel::bits {prefix code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 255} {
+        error "code \"$code\" is not 0..255"
+    }
+    set commands {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend commands "alterparam $prefix$bit=[expr {($code >> $bit) & 1}]"
+    }
+    return $commands
+}
+
+proc channel::condition {temp vdd} {
+    variable pending
+    spice::run [list "alterparam vdd=$vdd"] $::command_timeout
+    dict set pending temp $temp
+    dict set pending vdd $vdd
+}
+
+proc channel::tester {action args} {
+    variable pending
+    variable applied
+    switch -- $action {
+        stim - trim {
+            if {[llength $args] != 1} {
+                error "tester $action needs one code"
+            }
+            set prefix [expr {$action eq "stim" ? "s" : "t"}]
+            spice::run [bits $prefix [lindex $args 0]] $::command_timeout
+            dict set pending $action [lindex $args 0]
+        }
+        bridge {
+            switch -- [lindex $args 0] {
+                balanced { set imbalance 0 }
+                known { set imbalance $::known_imbalance }
+                default { error "tester bridge needs balanced or known, not \"$args\"" }
+            }
+            spice::run [list "alterparam imbalance=$imbalance"] $::command_timeout
+            dict set pending bridge [lindex $args 0]
+        }
+        wake {
+            # Reset restores the deck's temperature and drops the save list, so set both again.
+            spice::run [list reset "option temp=[dict get $pending temp]" "option noinit" \
+                "save v(amp) v(vrefd) v(sig) v(mid)"] $::command_timeout
+            set applied $pending
+        }
+        read {
+            return [read]
+        }
+        default {
+            error "tester has no action \"$action\""
+        }
+    }
+}
+
+proc channel::read {} {
+    variable applied
+    variable label
+    variable readings
+    variable bridge_nodes
+    variable last_bridge
+    if {$applied eq {}} {
+        error "a reading before the first wake"
+    }
+
+    # transient from an operating point
+    set lines [spice::run [list "tran $::time_step $::stop_time"] $::command_timeout]
+    if {![regexp {No\. of Data Rows : ([0-9]+)} [join $lines \n] -> rows] || $rows == 0} {
+        error "the transient gave no data: [join $lines { / }]"
+    }
+
+    # nodes
+    set vectors {}
+    foreach line [spice::run display $::command_timeout] {
+        if {[regexp {^\s+(\S+)\s+: } $line -> vector]} {
+            lappend vectors $vector
+        }
+    }
+    foreach node {amp vrefd} {
+        if {$node ni $vectors} {
+            error "the circuit has no node $node"
+        }
+    }
+    set bridge_nodes [expr {"sig" in $vectors && "mid" in $vectors}]
+
+    # amplify phase samples
+    spice::run [list "let trim_output = v(amp) - v(vrefd)"] $::command_timeout
+    set last [expr {int(floor(($::stop_time - $::sample_offset) / $::clock_period))}]
+    set sum 0.0
+    for {set sample 0} {$sample < $::samples} {incr sample} {
+        set time [expr {($last - $sample) * $::clock_period + $::sample_offset}]
+        if {$time < 0} {
+            error "the transient of $::stop_time s holds fewer than $::samples clock periods"
+        }
+        set sum [expr {$sum + [spice::measure sample_$sample \
+            "meas tran sample_$sample find trim_output at=$time" $::command_timeout]}]
+    }
+    set output [expr {$sum / $::samples}]
+    set last_bridge {}
+    if {$bridge_nodes} {
+        spice::run [list "let trim_bridge = v(sig) - v(mid)"] $::command_timeout
+        set time [expr {$last * $::clock_period + $::sample_offset}]
+        set last_bridge [spice::measure bridge_sample \
+            "meas tran bridge_sample find trim_bridge at=$time" $::command_timeout]
+    }
+    spice::run [list "destroy all"] $::command_timeout
+
+    lappend readings [dict merge $applied [dict create label $label output $output sig_mid $last_bridge]]
+    return [format %.9e $output]
+}
+
+# Return the bridge-referred offset in volts at the given codes and condition.
+proc channel::reading {name trim stim temp vdd} {
+    variable label
+    variable last_bridge
+    set label $name
+    condition $temp $vdd
+    set value [trim::reading channel::tester $trim $stim balanced]
+    return [list $value $last_bridge]
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc table {path corner} {
+    set file [open $path w]
+    puts $file "Readings at corner $corner, trimmed at $::trim_temp C and $::trim_vdd V."
+    puts $file [format "%-10s %6s %5s %5s %5s %-9s %14s %12s %12s" \
+        reading temp vdd stim trim bridge "amp-vrefd V" "offset uV" "sig-mid uV"]
+    foreach reading $channel::readings {
+        dict with reading {}
+        set sig_mid [expr {$sig_mid eq {} ? "-" : [format %.3f [expr {1e6 * $sig_mid}]]}]
+        puts $file [format "%-10s %6s %5s %5d %5d %-9s %14.6e %12.3f %12s" \
+            $label $temp $vdd $stim $trim $bridge $output [expr {1e6 * $output / $trim::gain}] $sig_mid]
+    }
+    close $file
+}
+
+proc main {} {
+    set header [file normalize [environment SIGNOFF_HEADER]]
+    set netlist [file normalize [environment SIGNOFF_NETLIST]]
+    set directory [file normalize [environment SIGNOFF_DIR]]
+    set circuit [file normalize [file join benches trim_circuit.sp]]
+
+    # The circuit's decoders are kit cells, which the netlist of own cells leaves out.
+    set cells [file join [environment PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    foreach path [list $header $netlist $circuit $cells] {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    file mkdir $directory
+
+    # deck
+    set deck [file join $directory trim_bench.sp]
+    set file [open $deck w]
+    puts $file "* trim bench"
+    puts $file ".include \"$header\""
+    puts $file ".include \"$netlist\""
+    puts $file ".include \"$cells\""
+    puts $file ".include \"$circuit\""
+    puts $file ".control"
+    puts $file "set num_threads=1"
+    puts $file ".endc"
+    puts $file ".end"
+    close $file
+
+    spice::start $deck $directory $::command_timeout
+
+    # trim at 27 C and 1.8 V
+    channel::condition $::trim_temp $::trim_vdd
+    set result [trim::run channel::tester $::known_imbalance $::target_sensitivity]
+    set trim_code [dict get $result trim]
+    set stim_code [dict get $result stim]
+
+    # trimmed offset over temperature and supply
+    lassign [channel::reading trimmed $trim_code $stim_code $::trim_temp $::trim_vdd] \
+        trimmed bridge_27
+    set worst [expr {abs($trimmed)}]
+    set bridge_125 {}
+    foreach temp $::corner_temps {
+        foreach vdd $::corner_vdds {
+            lassign [channel::reading corner $trim_code $stim_code $temp $vdd] offset bridge
+            set worst [expr {max($worst, abs($offset))}]
+            if {$temp == 125} {
+                set bridge_125 $bridge
+            }
+        }
+    }
+
+    # trim range
+    foreach code [list 0 255 $trim::midscale] {
+        lassign [channel::reading "code $code" $code $stim_code $::trim_temp $::trim_vdd] at($code)
+    }
+    set middle $at($trim::midscale)
+    set span [expr {min($at(255) - $middle, $middle - $at(0))}]
+
+    spice::stop $::command_timeout
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]
+    table [file join $directory trim_readings.log] $corner
+
+    puts [format "untrimmed_uv = %.3f" [expr {1e6 * $middle}]]
+    puts [format "trimmed_uv = %.3f" [expr {1e6 * $worst}]]
+    puts [format "span_mv = %.4f" [expr {1e3 * $span}]]
+    puts "trim_code = $trim_code"
+    puts "stim_code = $stim_code"
+    puts "first_code = [dict get $result first_trim]"
+    puts [format "before_uv = %.3f" [expr {1e6 * [dict get $result before]}]]
+    puts [format "sensitivity_v = %.6f" [dict get $result sensitivity]]
+    if {$bridge_27 ne {} && $bridge_125 ne {}} {
+        puts [format "sig_mid_27c_uv = %.3f" [expr {1e6 * $bridge_27}]]
+        puts [format "sig_mid_125c_uv = %.3f" [expr {1e6 * $bridge_125}]]
+    }
+}
+
+if {[catch main message]} {
+    spice::kill
+    puts stderr "trim bench: $message"
+    exit 1
+}
+exit 0
