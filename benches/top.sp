@@ -1,0 +1,88 @@
+Whole channel from power-down: wake-up settling and untrimmed gain
+
+.include spice/stim_dac.spice
+.include spice/trim_dac.spice
+.include spice/cds_amp.spice
+.include spice/biquad.spice
+.include spice/durtrim.spice
+.include build/logic/durtrim_logic.spice
+
+* supplies and reference
+vsupply vdd 0 {vdd}
+vreference reference 0 0.6
+rreference reference vrefd 20
+
+* enable and clock
+* EN rises at 11.2 us, between clock edges, and the reading due 1 ms later is the one at the end of the 202nd clock period
+venable enable 0 pwl(0 0 11.2u 0 11.205u {vdd})
+renable enable en 1k
+* The clock has 0.1 ns edges, as from an on-chip buffer. With 5 ns edges ngspice
+* stepped across the sequencer's clock edge and its flops raced through.
+vclock clock 0 pulse(0 {vdd} 0 0.1n 0.1n 2.4999u 5u)
+rclock clock clk 1k
+
+* reference current, switched with EN by the chip, with 20 Mohm across it
+ireference vdd iref pwl(0 0 11.2u 0 11.205u 5u)
+rsource iref 0 20meg
+
+* codes, STIM = 255 and TRIM = 128
+vhigh high 0 {vdd}
+vlow low 0 0
+rstim7 high stim7 1k
+rstim6 high stim6 1k
+rstim5 high stim5 1k
+rstim4 high stim4 1k
+rstim3 high stim3 1k
+rstim2 high stim2 1k
+rstim1 high stim1 1k
+rstim0 high stim0 1k
+rtrim7 high trim7 1k
+rtrim6 low trim6 1k
+rtrim5 low trim5 1k
+rtrim4 low trim4 1k
+rtrim3 low trim3 1k
+rtrim2 low trim2 1k
+rtrim1 low trim1 1k
+rtrim0 low trim0 1k
+
+* bridge, the external leg and the sensor
+* the sensor runs 37 % above 350 ohm, +15 mV across the bridge, until 1.2 ms and then at 350 ohm
+* the balanced part lasts 0.8 ms, which settles the filter to 0.1 %
+vimbalance imbalance 0 pwl(0 0.37 1.2m 0.37 1.201m 0)
+rexternal posst sig 350
+bsensor sig negst i=v(sig,negst)/(350*(1+v(imbalance)))
+
+xdut vdd 0 en clk stim7 stim6 stim5 stim4 stim3 stim2 stim1 stim0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ iref vrefd posst sig negst out ready durtrim
+
+* output load of the next stage
+cload out 0 1p
+
+.control
+set num_threads=1
+save v(out) v(vrefd) v(sig) v(xdut.mid) v(ready) v(xdut.amp)
+tran 50n 2m
+
+let output = v(out) - v(vrefd)
+let bridge = v(sig) - v(xdut.mid)
+let amplifier = v(xdut.amp) - v(vrefd)
+
+* readings at the end of phase 2
+meas tran out_wake find output at=1009.95u
+meas tran out_final find output at=1199.95u
+meas tran out_balanced find output at=1999.95u
+meas tran amp_final find amplifier at=1199.95u
+meas tran amp_balanced find amplifier at=1999.95u
+meas tran bridge_final avg bridge from=1150u to=1200u
+meas tran bridge_balanced avg bridge from=1950u to=2000u
+meas tran ready_time when v(ready)=0.9 rise=1
+
+let step = out_final - out_balanced
+let settle_pct = 100*abs(out_wake - out_final)/abs(step)
+let gain = step/(bridge_final - bridge_balanced)
+let amp_gain = (amp_final - amp_balanced)/(bridge_final - bridge_balanced)
+let ready_ms = ready_time*1e3
+let offset_uv = 1e6*out_balanced/20
+print settle_pct gain amp_gain ready_ms offset_uv
+.endc
+.end

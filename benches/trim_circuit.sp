@@ -1,0 +1,69 @@
+* trim bench circuit: excitation, bridge, trim DAC and amplifier of durtrim
+
+.include ../spice/stim_dac.spice
+.include ../spice/trim_dac.spice
+.include ../spice/cds_amp.spice
+.include ../build/logic/durtrim_logic.spice
+
+.param s0=1 s1=1 s2=1 s3=1 s4=1 s5=1 s6=1 s7=1
+.param t0=0 t1=0 t2=0 t3=0 t4=0 t5=0 t6=0 t7=1
+.param imbalance=0
+
+* supply, reference and clock
+* the clock starts high, so the operating point is taken in the autozero phase
+vsupply vdd 0 {vdd}
+vreference reference 0 0.6
+rreference reference vrefd 20
+vclock clock 0 pulse({vdd} 0 2.5u 0.1n 0.1n 2.4999u 5u)
+rclock clock clk 1k
+ireference vdd iref 5u
+rsource iref 0 20meg
+
+* wake-up held done
+* each reading starts from an operating point with the bias and the amplifier running, as the sequencer leaves them
+venable enable 0 {vdd}
+vrun run 0 {vdd}
+vhold hold 0 0
+
+* code bits
+vstim0 stim0 0 {vdd*s0}
+vstim1 stim1 0 {vdd*s1}
+vstim2 stim2 0 {vdd*s2}
+vstim3 stim3 0 {vdd*s3}
+vstim4 stim4 0 {vdd*s4}
+vstim5 stim5 0 {vdd*s5}
+vstim6 stim6 0 {vdd*s6}
+vstim7 stim7 0 {vdd*s7}
+vtrim0 trim0 0 {vdd*t0}
+vtrim1 trim1 0 {vdd*t1}
+vtrim2 trim2 0 {vdd*t2}
+vtrim3 trim3 0 {vdd*t3}
+vtrim4 trim4 0 {vdd*t4}
+vtrim5 trim5 0 {vdd*t5}
+vtrim6 trim6 0 {vdd*t6}
+vtrim7 trim7 0 {vdd*t7}
+
+* decoders, the logic's own gates
+xdecoders stim5 stim6 stim7 trim5 trim6 trim7
++ stim_therm0 stim_therm1 stim_therm2 stim_therm3 stim_therm4 stim_therm5 stim_therm6
++ trim_therm0 trim_therm1 trim_therm2 trim_therm3 trim_therm4 trim_therm5 trim_therm6 vdd 0 durtrim_decoders
+
+* blocks of durtrim
+xbias iref enable ib_stim ib_trim ib_amp ib_filt1 ib_filt2 ib_casc vdd 0 bias
+vfilt1 ib_filt1 vdd 0
+vfilt2 ib_filt2 vdd 0
+xstim stim_therm0 stim_therm1 stim_therm2 stim_therm3 stim_therm4 stim_therm5 stim_therm6 stim0 stim1 stim2 stim3 stim4
++ enable ib_stim ib_casc vrefd posst vdd 0 stim_dac
+xbridge posst mid 0 bridge
+xtrim trim_therm0 trim_therm1 trim_therm2 trim_therm3 trim_therm4 trim_therm5 trim_therm6 trim0 trim1 trim2 trim3 trim4
++ enable ib_trim vrefd vtrim vdd 0 trim_dac
+xclock clk run hold amp1 amp1b amp1e amp1eb amp2 amp2b amp2e amp2eb
++ filt1 filt1b filt1e filt1eb filt2 filt2b filt2e filt2eb reset resetb vdd 0 clockgen
+xamp sig mid vtrim vrefd amp amp ib_amp enable amp1 amp1b amp1e amp1eb amp2 amp2b vdd 0 cds_amp
+
+* external leg and sensor
+rexternal posst sig 350
+rsensor sig 0 {350*(1+imbalance)}
+
+* wire load of the filter input
+camp amp 0 150f
