@@ -1,0 +1,109 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who had no part
+in it. Each finding below was worked out by hand on a concrete case, and the
+plan was changed before the first circuit. Two more cases came from a second
+reading of the plan and the specification. The last column names the run or
+test that now covers each finding and what it showed. Figures come from the
+schematic netlists unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 25 33
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+   * - 1
+     - The trim op-amp sources the ladder's output current through Rf, up to
+       35 uA at ff, 1.98 V and 125 C. A class-A output stage biased inside a
+       20 uA budget runs out near code 115, so VTRIM folds back below VREFD
+       and the trim range, its monotonicity and the offset search all fail.
+     - serious
+     - The trim op-amp's output stage is biased at 50 uA (nout = 10), from a
+       60 uA budget.
+     - Bench vref at 256 codes at every corner prints min_step_uv, the largest
+       V(IOUT) - V(DUMP) and the smallest output-stage current. Bench
+       stability prints pm_trim_deg at codes 0 and 255. RESULT_1
+   * - 2
+     - A pfet_01v8 input pair needs VSG = 1.19 V at 2.5 uA at ss, 1.62 V and
+       -40 C, so its input range ends near 0.3 V, below VREFD. Every op-amp
+       would lose its tail current at ss_cold.
+     - serious
+     - Input pairs, tails and second-stage sources are pfet_01v8_lvt. The
+       trim and stimulus op-amps have pairs large enough for the lvt device's
+       larger threshold mismatch.
+     - Bench stability at ss_cold prints each op-amp's tail VSD less its
+       saturation voltage and the amplifier's open-loop gain. RESULT_2
+   * - 3
+     - A 350 ohm completion leg 2.85 um wide is one third head resistance,
+       which has no temperature coefficient and 3.7 % mismatch. The untrimmed
+       bridge offset is then 0.87 mV (sigma) at STIM = 255, and its drift to
+       125 C pushes the trimmed offset past 250 uV.
+     - serious
+     - Each leg is 16 pieces 5.73 um wide in a 4 x 4 series-parallel array.
+       Rf and Rd are ladder pieces. The trim bench runs at STIM = 255.
+     - Bench trim over 20 seeds prints V(SIG) - V(MID) at 27 C and 125 C
+       beside the trimmed offset. RESULT_3
+   * - 4
+     - The 1:16 mirror's ratio error changes from weak to strong inversion,
+       so its INL peaks near code 100. With 50 um2 units half of all 20-seed
+       runs hold a seed beyond 1 LSB.
+     - serious
+     - Mirror units of 200 um2 with L = 2 um, the servo compensated for the
+       30 pF gate.
+     - Bench dac over 20 seeds at every corner prints INL at POSST. RESULT_4
+   * - 5
+     - An IREF pin that the macro opens in power-down leaves the reference
+       source nowhere to go. The pin rises until it clamps, and the
+       power-down current reads wrong.
+     - serious
+     - IREF is shorted to VSS inside while the bias is off, and the chip
+       disables the reference source with EN.
+     - Bench current prints V(IREF) and the currents of VDD, VREFD and IREF
+       in power-down, and the bias nodes' error 40 us after EN. RESULT_5
+   * - 6
+     - Choosing STIM after the offset search changes the bridge's own offset,
+       which scales with the excitation, by up to 120 uV (sigma).
+     - serious
+     - The procedure repeats the offset search at the chosen STIM code.
+     - The trim procedure's tests (tests/trim.test) include a plant whose
+       offset scales with STIM, where the final code differs from the first
+       and is right for the chosen STIM. The test passes.
+   * - 7
+     - The plan's benches cost about 342 core-minutes, 43 minutes on 8 cores.
+     - minor
+     - The DC sweep of VTRIM is a bench of its own (vref), and the amplifier
+       readings run only in the trim search, from an operating point.
+     - The whole sign-off run, timed on 8 cores, is recorded in the README.
+   * - 8
+     - DUMP sags at low codes, so the trim span is -11.5 / +12.4 mV, and a
+       plain sign search leaves up to one whole step of offset.
+     - minor
+     - Rf = Rd = 1.70 kohm. The search keeps the nearer of the two codes
+       around the sign change.
+     - Bench trim prints span_mv at every corner. The procedure's tests with
+       a known plant check the nearer code on both sides.
+   * - 9
+     - The stimulus servo's loop gain carries gm Z_IOUT, which is largest near
+       codes 32 to 96, not at codes 1 or 255, while the IOUT pole falls to
+       near the crossing. A margin taken at codes 1 and 255 passes while the
+       excitation rings.
+     - serious
+     - The servo is compensated for its worst code, and its margin is taken
+       at codes 1, 31, 32 and every thermometer boundary to 255.
+     - Bench stability at every corner prints the margin at codes 1, 31, 32,
+       64, 96, 128, 160, 192, 224 and 255, and pm_stimulus_deg as the lowest.
+       RESULT_9
+   * - 10
+     - READY stays high after a change of TRIM or STIM, so a tester that waits
+       on READY reads a stale output, and the search drifts to a wrong code.
+     - serious
+     - READY covers the wake-up only. The trim procedure cycles EN after
+       every change of TRIM, STIM or the bridge and reads once READY is high
+       again.
+     - The trim procedure's tests run against a plant that keeps its old
+       reading until it is woken, and end at the right code. The test passes.

@@ -1,0 +1,105 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and its fix.
+
+Op-amp headroom and gain
+------------------------
+
+The first op-amp used pfet_01v8 current sources. At ss, 1.62 V and -40 C their
+diode sat 1.2 V below VDD, which left the bias block's NMOS cascodes about 0.4 V
+and the loop gain near 75 dB. The bias diode, tail and second-stage source are
+now pfet_01v8_lvt of W/L 20 with L = 3 um, and the input pair has L = 2 um. The
+amplifier instance then shows 77.7 to 79.4 dB and a tail VSD 50 mV above its
+saturation voltage at ss_cold.
+
+Parameter named ln
+------------------
+
+An op-amp instance parameter called ln made ngspice reject the kit's transistor
+cards with "Undefined parameter [swx_nrds]", because ln is an ngspice function.
+The parameter is now lload.
+
+Filter held in reset
+--------------------
+
+The first clock generator drove the biquad's reset switches with filt_run
+itself, so the filter stayed shorted while it should run and its output never
+left VREFD. The reset is now the inverse of filt_run.
+
+Trapezoidal ringing in switched-capacitor runs
+----------------------------------------------
+
+With ngspice's default trapezoidal integration, the bridge nodes and the
+summing node rang from step to step at each switch edge, and the amplifier's
+gain read 19.74 instead of 19.92. Every run now uses Gear integration
+(``method=gear`` in the sign-off configuration).
+
+Counter racing through in simulation
+------------------------------------
+
+With CLK edges of 5 ns, ngspice took steps of about 1 ns across the edge of the
+sequencer's buffered clock, and its flops took their neighbours' new values in
+the same step: READY rose cycles early or never, and bias_en once rose on a
+falling edge. The kit's cell netlists carry no junction areas, so their inner
+nodes switch in picoseconds. Tighter reltol, trtol or chgtol did not help.
+Backward Euler kept the order at every corner but took three to five times the
+time points, which put a whole-channel run past 40 minutes. The benches now
+drive CLK through 1 kohm with 0.1 ns edges, as an on-chip clock buffer would.
+ngspice then steps finely across every clock edge, and second-order Gear
+integration keeps every transition in order at tt, ss_cold and ff_hot and with
+EN rising at another phase. The synthesis also drives all flops through one
+clock buffer, so that the pin's edge never reaches a flop directly.
+
+Slow clock generator in transient runs
+--------------------------------------
+
+The first clock generator made its non-overlap and early phases with chains of
+four long-channel inverters. Each clock edge then cost ngspice about 500 time
+points. The pair now takes its non-overlap from the cross-coupled latch, whose
+gates wait for the other side's final driven phase, and one long-channel
+inverter in each chain sets 0.3 ns of non-overlap and 0.9 ns of lead. That
+halved the run time of a whole-channel transient.
+
+Operating points only by gmin stepping
+--------------------------------------
+
+The op-amp's minimum-length power-down pull-up on the bias gate stopped Newton
+converging, and every operating point with an op-amp fell back to gmin
+stepping. A pull-up of L = 0.5 um converges an op-amp follower in 7 iterations.
+The stimulus and trim servos still need gmin stepping at every code, so the DAC
+benches skip the direct attempt with ``noopiter``. The cause in the servo loops
+is not found yet.
+
+The DAC benches first held the whole logic block for its decoders, and its
+flops made each operating point take about a second. The generator now also
+writes the decoders' own gates as the subcircuit durtrim_decoders, which the
+DAC, trim and stability benches hold.
+
+Stimulus servo near oscillation at code 32
+------------------------------------------
+
+A first servo (ntail 1, nout 3, wc 60, lz 30) had 3.5 degrees of margin at
+code 32. The loop gain peaks where a single thermometer leg conducts, since
+Z_IOUT is then 2R and the mirror is in weak inversion, and there the IOUT pole
+and the 30 pF gate pole both sit near 1 to 2 MHz. The op-amp now has a 1.25 uA
+tail, a 17.5 uA output stage and a 12.8 pF Miller capacitor with 10 kohm, which
+puts the zero on the output pole.
+
+Mirror cascodes short of headroom
+---------------------------------
+
+The first mirror had pfet_01v8 cascodes, which need about 1.25 V of VSG at
+ss_cold. The main devices were then near triode at full scale and the INL bowed
+by -0.29 LSB at tt, -0.68 LSB in one mismatch sample. The cascodes are now
+pfet_01v8_lvt 100/1 with their gate from a pfet_01v8_lvt 1/2 diode on the bias
+branch, the main devices keep 0.36 V of drain room, and the nominal INL is
+0.08 LSB.
+
+Loop gain probes coupled through VREFD
+--------------------------------------
+
+The first loop-gain deck ran every probe in one AC analysis with all the
+circuits on one VREFD source of 20 ohm. The injected signals coupled through
+that source, and the amplifier's phase-1 margin read 205 degrees. Each probed
+circuit now has its own VREFD source.
