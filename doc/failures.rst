@@ -103,3 +103,21 @@ The first loop-gain deck ran every probe in one AC analysis with all the
 circuits on one VREFD source of 20 ohm. The injected signals coupled through
 that source, and the amplifier's phase-1 margin read 205 degrees. Each probed
 circuit now has its own VREFD source.
+
+Amplifier and filter margins at the fast corner
+-----------------------------------------------
+
+The first whole sign-off run met every margin but left the biquad's first
+op-amp at 60.0 degrees and the amplifier at 61.1 degrees in phase 1 at ff,
+1.98 V and 125 C. Their Miller capacitors are now 1.2 pF in the biquad (wc 24,
+from 0.8 pF) and 2.5 pF in the amplifier (wc 35, from 2.1 pF), which gives 70
+and 69 degrees there and 67.7 degrees or more at every corner.
+
+Power-down current through the op-amp's second stage
+----------------------------------------------------
+
+Without a clamp on the first-stage output, an op-amp in power-down kept the
+gate voltage that its second stage had while running. In the stimulus servo
+that stage then pulled against the mirror's pull-up, and the power-down
+current read 92 uA. The clamp pulls the first-stage output to VSS while EN is
+low, and the power-down current is 0.055 uA at tt.
