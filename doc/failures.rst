@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and its fix.
+Each note gives what failed, its cause and its fix. Figures from before a fix
+come from short decks of the block alone on the schematic, which were not kept.
+Figures after a fix come from the schematic benches of the sign-off run of
+commit 8eac043 unless the note says otherwise.
 
 Op-amp headroom and gain
 ------------------------
@@ -9,9 +12,10 @@ Op-amp headroom and gain
 The first op-amp used pfet_01v8 current sources. At ss, 1.62 V and -40 C their
 diode sat 1.2 V below VDD, which left the bias block's NMOS cascodes about 0.4 V
 and the loop gain near 75 dB. The bias diode, tail and second-stage source are
-now pfet_01v8_lvt of W/L 20 with L = 3 um, and the input pair has L = 2 um. The
-amplifier instance then shows 77.7 to 79.4 dB and a tail VSD 50 mV above its
-saturation voltage at ss_cold.
+now pfet_01v8_lvt of W/L 20 with L = 3 um, and the input pair has L = 2 um.
+Bench stability now shows 77.6 to 79.4 dB of open-loop gain for the amplifier
+op-amp over the corners, and at ss_cold every tail has 82 mV or more of VSD
+above its saturation voltage.
 
 Parameter named ln
 ------------------
@@ -58,15 +62,17 @@ The first clock generator made its non-overlap and early phases with chains of
 four long-channel inverters. Each clock edge then cost ngspice about 500 time
 points. The pair now takes its non-overlap from the cross-coupled latch, whose
 gates wait for the other side's final driven phase, and one long-channel
-inverter in each chain sets 0.3 ns of non-overlap and 0.9 ns of lead. That
-halved the run time of a whole-channel transient.
+inverter in each chain sets 0.3 ns of non-overlap and 0.9 ns of lead, in a deck
+of the clock generator alone at tt. That halved the run time of a whole-channel
+transient.
 
 Operating points only by gmin stepping
 --------------------------------------
 
 The op-amp's minimum-length power-down pull-up on the bias gate stopped Newton
 converging, and every operating point with an op-amp fell back to gmin
-stepping. A pull-up of L = 0.5 um converges an op-amp follower in 7 iterations.
+stepping. With a pull-up of L = 0.5 um and a clamp of L = 1 um, a deck of an
+op-amp follower alone converges in 7 iterations.
 The stimulus and trim servos still need gmin stepping at every code, so the DAC
 benches skip the direct attempt with ``noopiter``. The cause in the servo loops
 is not found yet.
@@ -93,8 +99,9 @@ The first mirror had pfet_01v8 cascodes, which need about 1.25 V of VSG at
 ss_cold. The main devices were then near triode at full scale and the INL bowed
 by -0.29 LSB at tt, -0.68 LSB in one mismatch sample. The cascodes are now
 pfet_01v8_lvt 100/1 with their gate from a pfet_01v8_lvt 1/2 diode on the bias
-branch, the main devices keep 0.36 V of drain room, and the nominal INL is
-0.08 LSB.
+branch, and the main devices keep 0.36 V of drain room. Bench dac gives an INL
+of 0.08 LSB at tt without mismatch and 0.65 LSB at worst over 20 seeds at each
+corner.
 
 Loop gain probes coupled through VREFD
 --------------------------------------
@@ -111,7 +118,9 @@ The first whole sign-off run met every margin but left the biquad's first
 op-amp at 60.0 degrees and the amplifier at 61.1 degrees in phase 1 at ff,
 1.98 V and 125 C. Their Miller capacitors are now 1.2 pF in the biquad (wc 24,
 from 0.8 pF) and 2.5 pF in the amplifier (wc 35, from 2.1 pF), which gives 70
-and 69 degrees there and 67.7 degrees or more at every corner.
+and 69 degrees there and 67.7 degrees or more at every corner. The untrimmed
+gain at tt fell from 19.90 to 19.86, since the amplifier settles more slowly in
+phase 2.
 
 Power-down current through the op-amp's second stage
 ----------------------------------------------------

@@ -18,7 +18,51 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The logic is 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists, as ngspice simulated them in the `signoff run` of `.ci/run` on a clean clone of commit 8eac043. Rows with samples hold 20 mismatch seeds at each of their corners. The model, logic and flow rows are not built yet and stand in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Stimulus DAC DNL, worst code | at most 1 | 0.28237 | LSB | ss_cold sample 15 | 0.026492 | 0.28237 | met on the schematic |
+| Stimulus DAC INL, worst code, endpoint line | at most 1 | 0.64731 | LSB | ss_cold sample 6 | 0.12953 | 0.64731 | met on the schematic |
+| Stimulus DAC DNL, stretch | at most 0.5 | 0.28237 | LSB | ss_cold sample 15 | 0.026492 | 0.28237 | met on the schematic (stretch) |
+| Excitation at code 255, reported | no limit | 510.21 | uA | tt | 464.6 | 559.54 | measured on the schematic (stretch) |
+| Output error 1 ms after wake-up, share of the final step | at most 1 | 0.33644 | % | ff_hot | 0.12872 | 0.33644 | met on the schematic |
+| Untrimmed bridge-to-output gain at typical | at least 19.8, at most 20.2 | 19.863 | V/V | tt | 19.863 | 19.863 | met on the schematic |
+| Untrimmed bridge-to-output gain at every corner | at least 19.4, at most 20.6 | 19.863 | V/V | tt | 19.863 | 19.889 | met on the schematic |
+| Response at 2 kHz below the DC gain | at least 2.5, at most 3.5 | 3.1484 | dB | ff_hot | 3.1181 | 3.1484 | met on the schematic |
+| Bridge-referred offset after trim at 27 C and 1.8 V, worst over -40 to 125 C and 1.62 to 1.98 V | at most 250 | 163.34 | uV | tt sample 2 | 70.698 | 163.34 | met on the schematic |
+| Bridge-referred offset after trim, process corners without mismatch | at most 250 | 178.22 | uV | ss_cold | 122.9 | 178.22 | met on the schematic |
+| Bridge-referred offset after trim, stretch | at most 100 | 163.34 | uV | tt sample 2 | 70.698 | 163.34 | missed on the schematic (stretch) |
+| Bridge-referred offset before trim, reported | no limit | -378.2 | uV | tt sample 1 | -692.51 | 1029.9 | measured on the schematic (stretch) |
+| Trim range referred to the bridge, smaller of the two directions | at least 10 | 12.271 | mV | ss_cold | 12.271 | 12.294 | met on the schematic |
+| Smallest VREF step between adjacent trim codes | at least 0 | 319.18 | uV | ff_hot sample 18 | 319.18 | 367.46 | met on the schematic |
+| Active current excluding the excitation, STIM = 255 | at most 500 | 306.42 | uA | tt | 306.42 | 306.42 | met on the schematic |
+| Power-down current, EN low | at most 1 | 0.054897 | uA | tt | 0.054897 | 0.054897 | met on the schematic |
+| Phase margin of the stimulus DAC servo, worst code | at least 45 | 83.28 | deg | ff_hot | 83.28 | 89.295 | met on the schematic |
+| Phase margin of the trim DAC loop, worst code | at least 60 | 80.085 | deg | ff_hot | 80.085 | 87.173 | met on the schematic |
+| Phase margin of the CDS amplifier, worse of its two phases | at least 60 | 67.71 | deg | ss_cold | 67.71 | 74.217 | met on the schematic |
+| Phase margin of the biquad op-amps, worst op-amp and phase | at least 60 | 70.344 | deg | ff_hot | 70.344 | 84.103 | met on the schematic |
+| Model channel gain against the transistors | at most 2 |  | % |  |  |  | not measured |
+| Model channel gain from block parameters at the corner | at least 19.4, at most 20.6 |  | V/V |  |  |  | not measured |
+| Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the logic block | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+
+## Benches
+
+| Bench | What it runs |
+|---|---|
+| dac | operating point of the stimulus DAC, mirror, bridge and decoders at each of the 256 STIM codes, with DNL and INL from `benches/linearity.tcl` |
+| vref | operating point of the trim DAC and decoders at each of the 256 TRIM codes |
+| trim | the production trim procedure in `trim/trim.tcl`, run by `trim/bench.tcl` against one ngspice process that keeps its mismatch draw |
+| top | the whole channel from power-down: +15 mV across the bridge until 1.2 ms, then balanced until 2.0 ms |
+| response | the whole channel: its DC gain, then a 2 kHz bridge signal |
+| current | the whole channel at STIM = 255, then in power-down |
+| stability | loop gain of every feedback loop by Middlebrook's injection, with the switches held in each phase |
+
+The whole-channel benches depart from the architecture's bench table in two ways. They drive CLK through 1 kohm with 0.1 ns edges rather than 5 ns, because with slow edges ngspice stepped across the sequencer's clock edge and its flops raced through in the simulator. The top bench ends at 2.0 ms rather than 2.4 ms, since the balanced part then still lasts 0.8 ms, which settles the filter to 0.1 %, and the shorter run keeps CI inside its time.
 
 ## Setting up and running
 
@@ -31,7 +75,7 @@ On a fresh machine these two commands do all the set-up, each building what it n
 | `make top` | Builds the logic netlist and runs the whole channel at the typical corner: wake-up from power-down, +15 mV across the bridge, then balanced. It prints the reading, the settling error 1 ms after wake-up and the gain. |
 | `make test` | Builds the logic netlist and runs the unit tests of the trim procedure, its bench driver, the logic netlist generator and the linearity measure, and the Icarus bench of the logic. |
 
-`make signoff` runs the whole sign-off configuration, and `.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. CI_TIME
+`make signoff` runs the whole sign-off configuration, and `.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. On 8 cores that whole CI run took 33 minutes (1978 s), of which the sign-off run took most.
 
 ## Pins
 
