@@ -37,7 +37,7 @@ xcf sum right_f sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * amplifier
 * its output drive and the switched side amp are one net in durtrim, kept apart so that a bench can break the loop
-* 79 dB, and the 2.5 pF Miller capacitor holds the autozero phase, where all of Cs + Cr hang on the output, at 68 deg or more
+* 79 dB, and the 2.5 pF Miller capacitor holds the autozero phase, where all of Cs + Cr hang on the output, at 67 deg or more
 xop vrefd sum drive ibias en vdd vss opamp wp=40 lp=2 ntail=6 nout=10 wc=35 lz=18 wb=60 lb=3 lload=3
 
 * autozero switch

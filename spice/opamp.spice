@@ -14,7 +14,7 @@ xinp first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} ad={0.29*wp} a
 xinn mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 
 * mirror load
-* W/L equal to ntail gives 2.5 uA per unit width, long for first-stage gain
+* W/L equal to ntail carries 2.5 uA per unit of W/L, and the length gives first-stage gain
 xloadd mirror mirror vss vss sky130_fd_pr__nfet_01v8 w={lload*ntail} l={lload} ad={0.29*lload*ntail} as={0.29*lload*ntail} pd={2*lload*ntail+0.58} ps={2*lload*ntail+0.58}
 xloado first mirror vss vss sky130_fd_pr__nfet_01v8 w={lload*ntail} l={lload} ad={0.29*lload*ntail} as={0.29*lload*ntail} pd={2*lload*ntail+0.58} ps={2*lload*ntail+0.58}
 
