@@ -2,23 +2,26 @@ CONFIG := signoff/durtrim.toml
 
 .PHONY: all test top signoff clean
 
-all: logic
+all: logic bench-clock
 
 include make/logic.mk
+include make/benches.mk
+include make/crossings.mk
 
-# unit tests of the trim procedure, its bench driver, the logic generator and the linearity measure
-test: logic
+# unit tests of the trim procedure, its bench driver, the logic generator, the linearity measure and the bench clock
+test: logic bench-clock
 	tclsh tests/trim.test
 	tclsh tests/trim_bench.test
 	tclsh tests/logic_to_spice.test
 	tclsh tests/linearity.test
+	tclsh tests/clock.test
 	$(MAKE) logic-rtl-sim
 
 # the whole channel at the typical corner
-top: logic
+top: logic bench-clock
 	signoff sim $(CONFIG) top --corner tt --out build/work/top-main
 
-signoff: logic
+signoff: logic bench-clock
 	signoff run $(CONFIG)
 
 clean:

@@ -6,6 +6,8 @@ Whole channel: active current at STIM = 255 and power-down current
 .include spice/biquad.spice
 .include spice/durtrim.spice
 .include build/logic/durtrim_logic.spice
+.include build/benches/clock.spice
+.include benches/sensor.sp
 
 * supplies and reference
 vsupply vdd 0 {vdd}
@@ -16,9 +18,9 @@ rreference reference vrefd 20
 * EN is high from 11.2 us to 131.2 us, and each edge falls between clock edges
 venable enable 0 pwl(0 0 11.2u 0 11.205u {vdd} 131.2u {vdd} 131.205u 0)
 renable enable en 1k
-* The clock has 0.1 ns edges, as from an on-chip buffer. With 5 ns edges ngspice
-* stepped across the sequencer's clock edge and its flops raced through.
-vclock clock 0 pulse(0 {vdd} 0 0.1n 0.1n 2.4999u 5u)
+* The clock has 0.1 ns edges, as from an on-chip buffer, and every edge is a point of its own
+* PWL source, since ngspice loses some edges of a repeating source and its flops then race.
+xclock clock bench_clock
 rclock clock clk 1k
 
 * reference current, switched with EN by the chip, with 20 Mohm across it
@@ -46,9 +48,9 @@ rtrim2 low trim2 1k
 rtrim1 low trim1 1k
 rtrim0 low trim0 1k
 
-* bridge, balanced
-rexternal posst sig 350
-rsensor sig negst 350
+* sensor and external leg, balanced with the sensor at 0 C
+vtemperature temperature 0 0
+xsensor posst sig negst temperature sensor_bridge
 
 xdut vdd 0 en clk stim7 stim6 stim5 stim4 stim3 stim2 stim1 stim0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + iref vrefd posst sig negst out ready durtrim

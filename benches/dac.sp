@@ -2,6 +2,7 @@ Stimulus DAC at the bridge, operating point at each of the 256 STIM codes
 
 .include spice/stim_dac.spice
 .include build/logic/durtrim_logic.spice
+.include benches/sensor.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies and reference
@@ -43,11 +44,11 @@ xbias iref en ib_stim vdd vdd vdd vdd ib_casc vdd vss bias
 xdac therm0 therm1 therm2 therm3 therm4 therm5 therm6 stim0 stim1 stim2 stim3 stim4
 + en ib_stim ib_casc vrefd posst vdd vss stim_dac
 
-* bridge, with the sensor and external legs of the bench
+* bridge, balanced with the sensor at 0 C
 vposst posst top 0
 xbridge top mid vss bridge
-rexternal top sig 350
-rsensor sig vss 350
+vtemperature temperature 0 0
+xsensor top sig vss temperature sensor_bridge
 
 * Plain Newton from a zero start never converges in this circuit, so every op would fail
 * it first and then step gmin. Skip the failing start.

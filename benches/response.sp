@@ -6,6 +6,8 @@ Whole channel: DC gain and response to a 2 kHz bridge signal
 .include spice/biquad.spice
 .include spice/durtrim.spice
 .include build/logic/durtrim_logic.spice
+.include build/benches/clock.spice
+.include benches/sensor.sp
 
 * supplies and reference
 vsupply vdd 0 {vdd}
@@ -15,9 +17,9 @@ rreference reference vrefd 20
 * enable and clock
 venable enable 0 pwl(0 0 11.2u 0 11.205u {vdd})
 renable enable en 1k
-* The clock has 0.1 ns edges, as from an on-chip buffer. With 5 ns edges ngspice
-* stepped across the sequencer's clock edge and its flops raced through.
-vclock clock 0 pulse(0 {vdd} 0 0.1n 0.1n 2.4999u 5u)
+* The clock has 0.1 ns edges, as from an on-chip buffer, and every edge is a point of its own
+* PWL source, since ngspice loses some edges of a repeating source and its flops then race.
+xclock clock bench_clock
 rclock clock clk 1k
 
 * reference current, switched with EN by the chip, with 20 Mohm across it
@@ -44,11 +46,12 @@ rtrim2 low trim2 1k
 rtrim1 low trim1 1k
 rtrim0 low trim0 1k
 
-* bridge, the external leg and the sensor
-* the sensor holds +15 mV across the bridge until 0.9 ms, then swings about balance at 2 kHz, about 5 mV peak
-bimbalance imbalance 0 v = time < 0.9m ? 0.37 : 0.115*sin(2*pi*2k*(time - 0.9m))
-rexternal posst sig 350
-bsensor sig negst i=v(sig,negst)/(350*(1+v(imbalance)))
+* sensor and external leg
+* The sensor is at 0 C, balanced, until 0.5 ms, then at 96 C, +15 mV across the bridge, and from
+* 1.3 ms it swings by 30 K at 2 kHz about 96 C. The held part and the lead-in to the swing last 0.7 ms
+* or more, which settles the filter to 0.1 %, and the swing starts at its zero to add no step.
+btemperature temperature 0 v = time < 0.5m ? 0 : (time < 1.3m ? 96 : 96 + 30*sin(2*pi*2k*(time - 1.3m)))
+xsensor posst sig negst temperature sensor_bridge
 
 xdut vdd 0 en clk stim7 stim6 stim5 stim4 stim3 stim2 stim1 stim0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + iref vrefd posst sig negst out ready durtrim
@@ -59,27 +62,29 @@ cload out 0 1p
 .control
 set num_threads=1
 save v(out) v(vrefd) v(sig) v(xdut.mid)
-tran 50n 2m
+tran 50n 2.5m
 
 let output = v(out) - v(vrefd)
 let bridge = v(sig) - v(xdut.mid)
 
-* DC gain, from the held imbalance and the mean over one whole period of the swing
-meas tran out_held find output at=899.95u
-meas tran bridge_held avg bridge from=850u to=900u
-meas tran out_mean avg output from=1.5m to=2m
-meas tran bridge_mean avg bridge from=1.5m to=2m
-let dc_gain = (out_held - out_mean)/(bridge_held - bridge_mean)
+* DC gain, from the held and the balanced readings at the end of phase 2, as the top bench takes it
+meas tran out_balanced find output at=499.95u
+meas tran bridge_balanced avg bridge from=450u to=500u
+meas tran out_held find output at=1299.95u
+meas tran bridge_held avg bridge from=1250u to=1300u
+let dc_gain = (out_held - out_balanced)/(bridge_held - bridge_balanced)
 
-* 2 kHz components over the same period, begun 0.6 ms after the swing starts
-let out_cosine = output*cos(2*pi*2k*time)
-let out_sine = output*sin(2*pi*2k*time)
-let bridge_cosine = bridge*cos(2*pi*2k*time)
-let bridge_sine = bridge*sin(2*pi*2k*time)
-meas tran out_c integ out_cosine from=1.5m to=2m
-meas tran out_s integ out_sine from=1.5m to=2m
-meas tran bridge_c integ bridge_cosine from=1.5m to=2m
-meas tran bridge_s integ bridge_sine from=1.5m to=2m
+* 2 kHz components over one whole period, begun 0.7 ms after the swing starts
+let out_swing = output - out_held
+let bridge_swing = bridge - bridge_held
+let out_cosine = out_swing*cos(2*pi*2k*time)
+let out_sine = out_swing*sin(2*pi*2k*time)
+let bridge_cosine = bridge_swing*cos(2*pi*2k*time)
+let bridge_sine = bridge_swing*sin(2*pi*2k*time)
+meas tran out_c integ out_cosine from=2m to=2.5m
+meas tran out_s integ out_sine from=2m to=2.5m
+meas tran bridge_c integ bridge_cosine from=2m to=2.5m
+meas tran bridge_s integ bridge_sine from=2m to=2.5m
 let ac_gain = sqrt(out_c^2 + out_s^2)/sqrt(bridge_c^2 + bridge_s^2)
 
 let drop_db = 20*log10(dc_gain/ac_gain)

@@ -5,6 +5,7 @@ Loop gain of each feedback loop, by Middlebrook's voltage and current injection
 .include spice/cds_amp.spice
 .include spice/biquad.spice
 .include build/logic/durtrim_logic.spice
+.include benches/sensor.sp
 
 * supplies and reference
 vsupply vdd 0 {vdd}
@@ -54,8 +55,8 @@ xstimulus stim_therm0 stim_therm1 stim_therm2 stim_therm3 stim_therm4 stim_therm
 vstimulus_voltage stimulus_load stimulus_drive dc 0 ac 0
 istimulus_current 0 stimulus_drive dc 0 ac 0
 xbridge posst mid vss bridge
-rexternal posst sig 350
-rsensor sig vss 350
+vtemperature temperature 0 0
+xsensor posst sig vss temperature sensor_bridge
 
 * trim loop, broken between the op-amp output and Rf, loaded by the amplifier's 0.5 pF
 xtrim trim_therm0 trim_therm1 trim_therm2 trim_therm3 trim_therm4 trim_therm5 trim_therm6

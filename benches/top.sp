@@ -6,6 +6,8 @@ Whole channel from power-down: wake-up settling and untrimmed gain
 .include spice/biquad.spice
 .include spice/durtrim.spice
 .include build/logic/durtrim_logic.spice
+.include build/benches/clock.spice
+.include benches/sensor.sp
 
 * supplies and reference
 vsupply vdd 0 {vdd}
@@ -16,9 +18,9 @@ rreference reference vrefd 20
 * EN rises at 11.2 us, between clock edges, and the reading due 1 ms later is the one at the end of the 202nd clock period
 venable enable 0 pwl(0 0 11.2u 0 11.205u {vdd})
 renable enable en 1k
-* The clock has 0.1 ns edges, as from an on-chip buffer. With 5 ns edges ngspice
-* stepped across the sequencer's clock edge and its flops raced through.
-vclock clock 0 pulse(0 {vdd} 0 0.1n 0.1n 2.4999u 5u)
+* The clock has 0.1 ns edges, as from an on-chip buffer, and every edge is a point of its own
+* PWL source, since ngspice loses some edges of a repeating source and its flops then race.
+xclock clock bench_clock
 rclock clock clk 1k
 
 * reference current, switched with EN by the chip, with 20 Mohm across it
@@ -45,12 +47,11 @@ rtrim2 low trim2 1k
 rtrim1 low trim1 1k
 rtrim0 low trim0 1k
 
-* bridge, the external leg and the sensor
-* the sensor runs 37 % above 350 ohm, +15 mV across the bridge, until 1.2 ms and then at 350 ohm
+* sensor and external leg
+* the sensor is at 96 C, +15 mV across the bridge, until 1.2 ms and then at 0 C, balanced
 * the balanced part lasts 0.8 ms, which settles the filter to 0.1 %
-vimbalance imbalance 0 pwl(0 0.37 1.2m 0.37 1.201m 0)
-rexternal posst sig 350
-bsensor sig negst i=v(sig,negst)/(350*(1+v(imbalance)))
+vtemperature temperature 0 pwl(0 96 1.2m 96 1.201m 0)
+xsensor posst sig negst temperature sensor_bridge
 
 xdut vdd 0 en clk stim7 stim6 stim5 stim4 stim3 stim2 stim1 stim0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + iref vrefd posst sig negst out ready durtrim

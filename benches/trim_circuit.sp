@@ -4,10 +4,11 @@
 .include ../spice/trim_dac.spice
 .include ../spice/cds_amp.spice
 .include ../build/logic/durtrim_logic.spice
+.include sensor.sp
 
 .param s0=1 s1=1 s2=1 s3=1 s4=1 s5=1 s6=1 s7=1
 .param t0=0 t1=0 t2=0 t3=0 t4=0 t5=0 t6=0 t7=1
-.param imbalance=0
+.param sensor_temp=0
 
 * supply, reference and clock
 * the clock starts high, so the operating point is taken in the autozero phase
@@ -61,9 +62,9 @@ xclock clk run hold amp1 amp1b amp1e amp1eb amp2 amp2b amp2e amp2eb
 + filt1 filt1b filt1e filt1eb filt2 filt2b filt2e filt2eb reset resetb vdd 0 clockgen
 xamp sig mid vtrim vrefd amp amp ib_amp enable amp1 amp1b amp1e amp1eb amp2 amp2b vdd 0 cds_amp
 
-* external leg and sensor
-rexternal posst sig 350
-rsensor sig 0 {350*(1+imbalance)}
+* sensor and external leg, balanced with the sensor at 0 C
+vtemperature temperature 0 {sensor_temp}
+xsensor posst sig 0 temperature sensor_bridge
 
 * wire load of the filter input
 camp amp 0 150f

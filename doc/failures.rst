@@ -44,16 +44,29 @@ Counter racing through in simulation
 
 With CLK edges of 5 ns, ngspice took steps of about 1 ns across the edge of the
 sequencer's buffered clock, and its flops took their neighbours' new values in
-the same step: READY rose cycles early or never, and bias_en once rose on a
-falling edge. The kit's cell netlists carry no junction areas, so their inner
-nodes switch in picoseconds. Tighter reltol, trtol or chgtol did not help.
-Backward Euler kept the order at every corner but took three to five times the
-time points, which put a whole-channel run past 40 minutes. The benches now
-drive CLK through 1 kohm with 0.1 ns edges, as an on-chip clock buffer would.
-ngspice then steps finely across every clock edge, and second-order Gear
-integration keeps every transition in order at tt, ss_cold and ff_hot and with
-EN rising at another phase. The synthesis also drives all flops through one
-clock buffer, so that the pin's edge never reaches a flop directly.
+the same step: READY rose cycles early or never. The benches then drove CLK
+with 0.1 ns edges and passed, but only because a first wake happened to count
+right. With EN dropped from 301.2 to 321.2 us during the wake-up, READY rose
+0.929 ms after the second rise at tt instead of 0.949 ms.
+
+A run of the sequencer alone at tt with every time point written out showed
+the cause. The bench's PULSE source lost the breakpoint at the end of its
+rising edge at some periods (edges 27, 31, 109, 125, 202, 217, 218, 234, 249
+and 250 of a 1.3 ms run). ngspice then took one step of 2.8 to 3.2 ns from the
+start of the edge, in which the clock buffer, the masters and the slaves all
+switched. At edge 202 the count went from 135 to 140, since count bit 2 took
+the new value of bits 0 and 1 through its toggle gate. The same edges were
+lost by a second repeating PWL source that added breakpoints every 25 ps after
+each edge, so the loss lies in ngspice's arithmetic of repeating sources.
+
+The benches now take their clock from benches/clock.tcl, which lists every
+edge of a 2.7 ms clock as a point of one PWL source, so that every edge is a
+breakpoint of its own. The sequencer alone then counted right at tt, ss_cold
+and ff_hot, with READY 948.8 us after the rise that started the wake, both for
+a first wake and for a wake after EN was dropped, in about the same run time.
+The 0.1 ns edges stay. With 5 ns edges on the same PWL clock the counter still
+raced at tt and ss_cold, since the flops switch in the middle of the ramp. The
+bench rewake keeps the dropped wake-up as a sign-off row at every corner.
 
 Slow clock generator in transient runs
 --------------------------------------

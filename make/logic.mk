@@ -35,6 +35,6 @@ logic-gate-sim: $(LOGIC_NETLIST)
 	vvp -n $(LOGIC_BUILD)/logic_gate_tb.vvp
 
 # ngspice bench on the transistor netlist, one thread, about five minutes
-logic-spice-sim: $(LOGIC_SPICE)
+logic-spice-sim: $(LOGIC_SPICE) $(BENCH_CLOCK)
 	ngspice -b -o $(LOGIC_BUILD)/logic_spice.log tests/logic_spice.sp; \
 		status=$$?; grep -E '^(check|result)' $(LOGIC_BUILD)/logic_spice.log; exit $$status

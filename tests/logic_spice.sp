@@ -3,6 +3,7 @@ durtrim_logic transient on the generated transistor netlist
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/logic/durtrim_logic.spice
+.include ../build/benches/clock.spice
 
 .temp 27
 
@@ -10,16 +11,14 @@ durtrim_logic transient on the generated transistor netlist
 Vvdd vdd 0 1.8
 Vvss vss 0 0
 
-* clk at 200 kHz, rising at 2.5 us and then every 5 us
-Vclk clk 0 PULSE(0 1.8 2.5u 5n 5n 2.495u 5u)
+* clk at 200 kHz, rising at 0 and then every 5 us, from the benches' own clock
+* source, which lists every edge so that ngspice steps through each
+.param vdd=1.8
+Xclk clk bench_clock
+.options method=gear klu
 
-* Backward Euler, as the sign-off benches use: with trapezoidal or second-order
-* Gear steps of about a nanosecond across a clk edge, the counter flops race
-* through in the simulator.
-.options method=gear maxord=1 klu
-
-* en rises at 20 us, between clk edges, and falls at 1040 us, between edges too
-Ven en 0 PWL(0 0 20u 0 20.005u 1.8 1040u 1.8 1040.005u 0)
+* en rises at 21.2 us, between clk edges, and falls at 1041.2 us, between edges too
+Ven en 0 PWL(0 0 21.2u 0 21.205u 1.8 1041.2u 1.8 1041.205u 0)
 
 * stim_msb steps through 0, 3, 5, 7, 6 at 100, 200, 300 and 1000 us
 Vstim0 stim_msb0 0 PWL(0 0 100u 0 100.005u 1.8 1000u 1.8 1000.005u 0)
@@ -45,15 +44,15 @@ save trim_therm0 trim_therm1 trim_therm2 trim_therm3 trim_therm4 trim_therm5 tri
 tran 200n 1050u
 let failures = 0
 
-* Edge n of clk after en rises at 20 us starts at 17.5 + 5 n us. An output must
+* Edge n of clk after en rises at 21.2 us starts at 20 + 5 n us. An output must
 * cross mid-supply within 20 ns of the start of its edge, stay low before it and
 * stay high after it until en falls, so that a glitch or a second step fails too.
 
 * bias_en on edge 2
 meas tran bias_rise when v(bias_en)=0.9 rise=1
-meas tran bias_before max v(bias_en) from=0 to=27.5u
-meas tran bias_after min v(bias_en) from=27.6u to=1039.9u
-if (bias_rise ge 27.5u) and (bias_rise le 27.52u) and (bias_before le 0.1) and (bias_after ge 1.7)
+meas tran bias_before max v(bias_en) from=0 to=30u
+meas tran bias_after min v(bias_en) from=30.1u to=1041.1u
+if (bias_rise ge 30u) and (bias_rise le 30.02u) and (bias_before le 0.1) and (bias_after ge 1.7)
   echo "check bias_en rises on edge 2: pass"
 else
   echo "check bias_en rises on edge 2: FAIL"
@@ -62,9 +61,9 @@ end
 
 * amp_run on edge 10
 meas tran amp_rise when v(amp_run)=0.9 rise=1
-meas tran amp_before max v(amp_run) from=0 to=67.5u
-meas tran amp_after min v(amp_run) from=67.6u to=1039.9u
-if (amp_rise ge 67.5u) and (amp_rise le 67.52u) and (amp_before le 0.1) and (amp_after ge 1.7)
+meas tran amp_before max v(amp_run) from=0 to=70u
+meas tran amp_after min v(amp_run) from=70.1u to=1041.1u
+if (amp_rise ge 70u) and (amp_rise le 70.02u) and (amp_before le 0.1) and (amp_after ge 1.7)
   echo "check amp_run rises on edge 10: pass"
 else
   echo "check amp_run rises on edge 10: FAIL"
@@ -73,9 +72,9 @@ end
 
 * filt_run on edge 12
 meas tran filt_rise when v(filt_run)=0.9 rise=1
-meas tran filt_before max v(filt_run) from=0 to=77.5u
-meas tran filt_after min v(filt_run) from=77.6u to=1039.9u
-if (filt_rise ge 77.5u) and (filt_rise le 77.52u) and (filt_before le 0.1) and (filt_after ge 1.7)
+meas tran filt_before max v(filt_run) from=0 to=80u
+meas tran filt_after min v(filt_run) from=80.1u to=1041.1u
+if (filt_rise ge 80u) and (filt_rise le 80.02u) and (filt_before le 0.1) and (filt_after ge 1.7)
   echo "check filt_run rises on edge 12: pass"
 else
   echo "check filt_run rises on edge 12: FAIL"
@@ -84,9 +83,9 @@ end
 
 * ready on edge 190, and it stays high when the codes change at 1000 us
 meas tran ready_rise when v(ready)=0.9 rise=1
-meas tran ready_before max v(ready) from=0 to=967.5u
-meas tran ready_after min v(ready) from=967.6u to=1039.9u
-if (ready_rise ge 967.5u) and (ready_rise le 967.52u) and (ready_before le 0.1) and (ready_after ge 1.7)
+meas tran ready_before max v(ready) from=0 to=970u
+meas tran ready_after min v(ready) from=970.1u to=1041.1u
+if (ready_rise ge 970u) and (ready_rise le 970.02u) and (ready_before le 0.1) and (ready_after ge 1.7)
   echo "check ready rises on edge 190 and holds: pass"
 else
   echo "check ready rises on edge 190 and holds: FAIL"
@@ -97,8 +96,8 @@ end
 meas tran bias_fall when v(bias_en)=0.9 fall=1
 meas tran ready_fall when v(ready)=0.9 fall=1
 let outputs = v(bias_en) + v(amp_run) + v(filt_run) + v(ready)
-meas tran cleared max outputs from=1040.1u to=1050u
-if (bias_fall le 1040.02u) and (ready_fall le 1040.02u) and (cleared le 0.1)
+meas tran cleared max outputs from=1041.3u to=1050u
+if (bias_fall le 1041.22u) and (ready_fall le 1041.22u) and (cleared le 0.1)
   echo "check en low clears the outputs: pass"
 else
   echo "check en low clears the outputs: FAIL"

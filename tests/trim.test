@@ -6,14 +6,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root trim trim.tcl]
 
 # The bridge-referred reading of the linear plant is
-#   offset + (mismatch + sensitivity * imbalance) * stim / 255 + step * (trim - 128)
-# and its output is that times the gain.
+#   offset + (mismatch + sensitivity * sensor) * stim / 255 + step * (trim - 128)
+# where sensor is the known step in kelvin or 0, and its output is that times the gain.
 oo::class create Linear {
     variable settings state
 
     constructor {args} {
         set settings [dict merge {
-            offset 0 mismatch 0 sensitivity 0.1 imbalance 0.01 step 100e-6 gain 20
+            offset 0 mismatch 0 sensitivity 4e-4 known_step 2.5 step 100e-6 gain 20
         } $args]
         set state [dict create stim 0 trim 0 bridge balanced]
     }
@@ -46,8 +46,8 @@ oo::class create Linear {
         dict with settings {}
         set stim [dict get $state stim]
         set trim [dict get $state trim]
-        set x [expr {[dict get $state bridge] eq "known" ? $imbalance : 0.0}]
-        set bridge [expr {$offset + ($mismatch + $sensitivity * $x) * $stim / 255.0 \
+        set sensor [expr {[dict get $state bridge] eq "known" ? $known_step : 0.0}]
+        set bridge [expr {$offset + ($mismatch + $sensitivity * $sensor) * $stim / 255.0 \
             + $step * ($trim - 128)}]
         return [expr {$gain * $bridge}]
     }
@@ -122,8 +122,8 @@ proc skip_wake {plant action args} {
     }
 }
 
-proc trimmed {plant {imbalance 0.01} {target 0.06}} {
-    set result [trim::run $plant $imbalance $target]
+proc trimmed {plant {known_step 2.5} {target 2.4e-4}} {
+    set result [trim::run $plant $known_step $target]
     $plant destroy
     return $result
 }
@@ -147,8 +147,8 @@ test known-lower {nearer code is the lower one of the pair} -body {
 test known-readings {readings before and after trim} -body {
     set result [trimmed [Linear new offset 2.53e-3]]
     list [format %.3e [dict get $result before]] [format %.3e [dict get $result after]] \
-        [format %.6f [dict get $result sensitivity]]
-} -result {2.530e-03 3.000e-05 0.100000}
+        [format %.3e [dict get $result sensitivity]]
+} -result {2.530e-03 3.000e-05 4.000e-04}
 
 test known-low-end {a positive reading at every code gives code 0} -body {
     codes [trimmed [Linear new offset 20e-3]]
@@ -175,44 +175,44 @@ test scaled-offset-after {final reading is the one at the chosen stim} -body {
 
 # stim choice
 test stim-exact {known sensitivity and target give a known code} -body {
-    list [trim::stim_for 0.1 0.06] [trim::stim_for 0.08 0.05] [trim::stim_for 0.1 0.1]
+    list [trim::stim_for 4e-4 2.4e-4] [trim::stim_for 3.2e-4 2e-4] [trim::stim_for 4e-4 4e-4]
 } -result {153 159 255}
 
 test stim-clamp-high {a target above full excitation clamps to 255} -body {
-    trim::stim_for 0.1 0.2
+    trim::stim_for 4e-4 8e-4
 } -result 255
 
 test stim-clamp-low {a target that rounds to zero clamps to 1} -body {
-    trim::stim_for 0.1 0.0001
+    trim::stim_for 4e-4 4e-7
 } -result 1
 
 test stim-run-clamp-high {the procedure clamps to 255} -body {
-    codes [trimmed [Linear new offset 2.53e-3 sensitivity 0.02]]
+    codes [trimmed [Linear new offset 2.53e-3 sensitivity 8e-5]]
 } -result {103 103 255}
 
 test stim-run-clamp-low {the procedure clamps to 1} -body {
-    codes [trimmed [Linear new offset 2.53e-3] 0.01 0.0001]
+    codes [trimmed [Linear new offset 2.53e-3] 2.5 4e-7]
 } -result {103 103 1}
 
-test stim-run-rounded {a sensitivity of 0.08 and a target of 0.05 give 159} -body {
-    codes [trimmed [Linear new offset -1.23e-3 sensitivity 0.08] 0.01 0.05]
+test stim-run-rounded {a sensitivity of 320 uV/K and a target of 200 uV/K give 159} -body {
+    codes [trimmed [Linear new offset -1.23e-3 sensitivity 3.2e-4] 2.5 2e-4]
 } -result {140 140 159}
 
-test stim-zero-sensitivity {no response to the known imbalance is an error} -body {
+test stim-zero-sensitivity {no response to the known step is an error} -body {
     trimmed [Linear new offset 2.53e-3 sensitivity 0]
-} -returnCodes error -match glob -result {trim: sensitivity 0.0 V at STIM 255 is not positive*}
+} -returnCodes error -match glob -result {trim: sensitivity 0.0 V/K at STIM 255 is not positive*}
 
 test stim-negative-sensitivity {a reversed bridge is an error} -body {
-    trimmed [Linear new offset 2.53e-3 sensitivity -0.1]
-} -returnCodes error -match glob -result {trim: sensitivity -0.1* V at STIM 255 is not positive*}
+    trimmed [Linear new offset 2.53e-3 sensitivity -4e-4]
+} -returnCodes error -match glob -result {trim: sensitivity -0.0004* V/K at STIM 255 is not positive*}
 
 test stim-bad-target {a target that is not a number is an error} -body {
-    trim::stim_for 0.1 abc
-} -returnCodes error -result {trim: target sensitivity abc V is not positive and finite}
+    trim::stim_for 4e-4 abc
+} -returnCodes error -result {trim: target sensitivity abc V/K is not positive and finite}
 
-test stim-bad-imbalance {a zero known imbalance is an error} -body {
+test stim-bad-step {a zero known step is an error} -body {
     trimmed [Linear new offset 2.53e-3] 0
-} -returnCodes error -result {trim: known imbalance "0" is not a nonzero number}
+} -returnCodes error -result {trim: known step "0" K is not a nonzero number}
 
 # settling
 test settling {a plant that settles only on wake still trims right} -body {
@@ -222,14 +222,14 @@ test settling {a plant that settles only on wake still trims right} -body {
 # Without wake the plant shows its first output forever, so the sensitivity reads as zero.
 test settling-without-wake {the same plant without wake does not trim} -body {
     set plant [Settling new mismatch 2.53e-3]
-    set code [catch {trim::run [list skip_wake $plant] 0.01 0.06} result]
+    set code [catch {trim::run [list skip_wake $plant] 2.5 2.4e-4} result]
     $plant destroy
     expr {$code != 0 || [codes $result] ne {103 113 153}}
 } -result 1
 
 test wake-before-read {every reading follows a wake that follows the last change} -body {
     set plant [Recording new mismatch 2.53e-3]
-    trim::run $plant 0.01 0.06
+    trim::run $plant 2.5 2.4e-4
     set calls [$plant calls]
     $plant destroy
     set stale 0
@@ -268,7 +268,7 @@ foreach {name garbage} {
         -result "trim: reading \"$garbage\" at TRIM 128, STIM 255, bridge balanced is not a finite number"
 }
 
-test garbled-known {a garbled reading of the known imbalance names its codes} -body {
+test garbled-known {a garbled reading of the known step names its codes} -body {
     trimmed [Garbled new abc 9 mismatch 2.53e-3]
 } -returnCodes error \
     -result {trim: reading "abc" at TRIM 103, STIM 255, bridge known is not a finite number}

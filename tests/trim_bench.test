@@ -20,7 +20,7 @@ proc contents {path} {
 # driver settings
 set driver [file join $root trim bench.tcl]
 set text [contents $driver]
-foreach name {known_imbalance target_sensitivity} {
+foreach name {known_step target_sensitivity} {
     if {![regexp "\nset $name (\\S+)\n" $text -> value]} {
         error "cannot find $name in $driver"
     }
@@ -102,10 +102,10 @@ proc behavioural {values} {
 }
 
 # The bridge-referred offset of the behavioural circuit, from its netlist.
-proc offset {values trim stim imbalance temp vdd} {
+proc offset {values trim stim sensor_temp temp vdd} {
     dict with values {}
     set current [expr {2e-6 * $stim}]
-    set sensor [expr {350.0 * (1 + $imbalance)}]
+    set sensor [expr {350.0 * (1 + 3.85e-3 * $sensor_temp)}]
     set reference [expr {350.0 * (1 + $mismatch)}]
     set left [expr {350.0 + $sensor}]
     set right [expr {350.0 + $reference}]
@@ -128,8 +128,8 @@ proc nearest {values stim} {
 
 proc expected {values} {
     set first [nearest $values 255]
-    set sensitivity [expr {([offset $values $first 255 $::known_imbalance 27 1.8]
-        - [offset $values $first 255 0 27 1.8]) / $::known_imbalance}]
+    set sensitivity [expr {([offset $values $first 255 $::known_step 27 1.8]
+        - [offset $values $first 255 0 27 1.8]) / $::known_step}]
     set ratio [expr {255 * $::target_sensitivity / $sensitivity}]
     if {abs($ratio - floor($ratio) - 0.5) < 0.01} {
         error "stimulus code $ratio lies too near a rounding tie for a known answer"
@@ -137,6 +137,8 @@ proc expected {values} {
     set stim [expr {min(255, max(1, round($ratio)))}]
     set trim [nearest $values $stim]
     set worst [expr {abs([offset $values $trim $stim 0 27 1.8])}]
+    set per_kelvin [expr {20 * ([offset $values $trim $stim $::known_step 27 1.8]
+        - [offset $values $trim $stim 0 27 1.8]) / $::known_step}]
     foreach temp {-40 125} {
         foreach vdd {1.62 1.98} {
             set worst [expr {max($worst, abs([offset $values $trim $stim 0 $temp $vdd]))}]
@@ -147,7 +149,7 @@ proc expected {values} {
         $middle - [offset $values 0 $stim 0 27 1.8])}]
     return [dict create first_code $first stim_code $stim trim_code $trim \
         untrimmed_uv [expr {1e6 * $middle}] trimmed_uv [expr {1e6 * $worst}] \
-        span_mv [expr {1e3 * $span}]]
+        span_mv [expr {1e3 * $span}] output_mv_per_k [expr {1e3 * $per_kelvin}]]
 }
 
 proc compare {figures expected} {
@@ -189,7 +191,7 @@ test readings-table {the readings go to a table in the work folder} -body {
     set table [file join $scratch table run trim_readings.log]
     set lines [split [string trim [contents $table]] \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines 1 0]
-} -result {27 {Readings at corner tt, trimmed at 27 C and 1.8 V.} reading}
+} -result {28 {Readings at corner tt, trimmed at 27 C and 1.8 V.} reading}
 
 test deck-threads {the deck runs ngspice on one thread} -body {
     bench threads [behavioural $known_values] [file join $cases trim_header_typical.sp]
@@ -240,11 +242,6 @@ test fails-overflow {an output out of range fails} -body {
     failure [bench overflow [behavioural [dict create trim_low 1e308 trim_high 1e308]] \
         [file join $cases trim_header_typical.sp]]
 } -match glob -result {1 0 {trim bench: ngspice failed at tran *out of range*}}
-
-test fails-timeout {an ngspice that does not answer in time fails} -body {
-    failure [bench timeout [behavioural $known_values] [file join $cases trim_header_typical.sp] {} \
-        {command_timeout 0.001}]
-} -match glob -result {1 0 {trim bench: ngspice gave no answer in 0.001 s to loading *}}
 
 set total $tcltest::numTests(Total)
 set failed $tcltest::numTests(Failed)

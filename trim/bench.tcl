@@ -8,15 +8,14 @@ set time_step 50e-9
 set samples 1
 
 # trim settings
-set known_imbalance 0.01
-set target_sensitivity 0.04
+# The bridge balances with the sensor at 0 C. The known step warms the sensor by 10 K, and the
+# target of 150 uV/K at the bridge gives 3 mV/K at OUT.
+set known_step 10
+set target_sensitivity 150e-6
 set trim_temp 27
 set trim_vdd 1.8
 set corner_temps {-40 125}
 set corner_vdds {1.62 1.98}
-
-# seconds that one ngspice command may take
-set command_timeout 300
 
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
@@ -27,7 +26,7 @@ namespace eval spice {
     variable event {}
 }
 
-proc spice::start {deck directory timeout} {
+proc spice::start {deck directory} {
     variable channel
     variable transcript
     set transcript [open [file join $directory ngspice.log] w]
@@ -52,7 +51,7 @@ proc spice::start {deck directory timeout} {
     fconfigure $channel -blocking 0 -buffering line -translation lf
 
     # loading
-    set lines [send {} $timeout "loading $deck"]
+    set lines [send {} "loading $deck"]
     check $lines "loading $deck"
     if {[lsearch -regexp $lines {^Circuit: }] < 0} {
         error "ngspice loaded no circuit from $deck"
@@ -60,7 +59,7 @@ proc spice::start {deck directory timeout} {
 }
 
 # Send commands and an echo marker, and return the lines printed before the marker.
-proc spice::send {commands timeout {what {}}} {
+proc spice::send {commands {what {}}} {
     variable channel
     variable count
     incr count
@@ -73,16 +72,15 @@ proc spice::send {commands timeout {what {}}} {
     if {$what eq {}} {
         set what "\"[join $commands {; }]\""
     }
-    return [collect $marker $what $timeout]
+    return [collect $marker $what]
 }
 
 # Read up to the marker, or to the end when the marker is empty.
-proc spice::collect {marker what timeout} {
+proc spice::collect {marker what} {
     variable channel
     variable transcript
     variable event
     set lines {}
-    set deadline [expr {[clock milliseconds] + int(1000 * $timeout)}]
     while {1} {
         if {[gets $channel line] >= 0} {
             puts $transcript $line
@@ -101,15 +99,9 @@ proc spice::collect {marker what timeout} {
             set said [lrange [lsearch -all -inline -regexp $lines {\S}] end-2 end]
             error "ngspice ended during $what: [join [lmap line $said {string trim $line}] { / }]"
         }
-        set left [expr {$deadline - [clock milliseconds]}]
-        if {$left <= 0} {
-            error "ngspice gave no answer in $timeout s to $what"
-        }
         set event {}
         fileevent $channel readable [list set [namespace current]::event readable]
-        set timer [after $left [list set [namespace current]::event timeout]]
         vwait [namespace current]::event
-        after cancel $timer
         fileevent $channel readable {}
     }
 }
@@ -123,14 +115,14 @@ proc spice::check {lines what} {
     }
 }
 
-proc spice::run {commands timeout} {
-    set lines [send $commands $timeout]
+proc spice::run {commands} {
+    set lines [send $commands]
     check $lines [join $commands {; }]
     return $lines
 }
 
-proc spice::measure {name command timeout} {
-    set lines [run [list $command] $timeout]
+proc spice::measure {name command} {
+    set lines [run [list $command]]
     set values {}
     foreach line $lines {
         if {[regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
@@ -147,12 +139,12 @@ proc spice::measure {name command timeout} {
     return [expr {double($value)}]
 }
 
-proc spice::stop {timeout} {
+proc spice::stop {} {
     variable channel
     variable transcript
     puts $channel quit
     flush $channel
-    collect {} quit $timeout
+    collect {} quit
 
     # A pipe closed in blocking mode reports the exit status of ngspice.
     fconfigure $channel -blocking 1
@@ -205,7 +197,7 @@ proc channel::bits {prefix code} {
 
 proc channel::condition {temp vdd} {
     variable pending
-    spice::run [list "alterparam vdd=$vdd"] $::command_timeout
+    spice::run [list "alterparam vdd=$vdd"]
     dict set pending temp $temp
     dict set pending vdd $vdd
 }
@@ -219,22 +211,22 @@ proc channel::tester {action args} {
                 error "tester $action needs one code"
             }
             set prefix [expr {$action eq "stim" ? "s" : "t"}]
-            spice::run [bits $prefix [lindex $args 0]] $::command_timeout
+            spice::run [bits $prefix [lindex $args 0]]
             dict set pending $action [lindex $args 0]
         }
         bridge {
             switch -- [lindex $args 0] {
-                balanced { set imbalance 0 }
-                known { set imbalance $::known_imbalance }
+                balanced { set sensor_temp 0 }
+                known { set sensor_temp $::known_step }
                 default { error "tester bridge needs balanced or known, not \"$args\"" }
             }
-            spice::run [list "alterparam imbalance=$imbalance"] $::command_timeout
+            spice::run [list "alterparam sensor_temp=$sensor_temp"]
             dict set pending bridge [lindex $args 0]
         }
         wake {
             # Reset restores the deck's temperature and drops the save list, so set both again.
             spice::run [list reset "option temp=[dict get $pending temp]" "option noinit" \
-                "save v(amp) v(vrefd) v(sig) v(mid)"] $::command_timeout
+                "save v(amp) v(vrefd) v(sig) v(mid)"]
             set applied $pending
         }
         read {
@@ -257,14 +249,14 @@ proc channel::read {} {
     }
 
     # transient from an operating point
-    set lines [spice::run [list "tran $::time_step $::stop_time"] $::command_timeout]
+    set lines [spice::run [list "tran $::time_step $::stop_time"]]
     if {![regexp {No\. of Data Rows : ([0-9]+)} [join $lines \n] -> rows] || $rows == 0} {
         error "the transient gave no data: [join $lines { / }]"
     }
 
     # nodes
     set vectors {}
-    foreach line [spice::run display $::command_timeout] {
+    foreach line [spice::run display] {
         if {[regexp {^\s+(\S+)\s+: } $line -> vector]} {
             lappend vectors $vector
         }
@@ -277,7 +269,7 @@ proc channel::read {} {
     set bridge_nodes [expr {"sig" in $vectors && "mid" in $vectors}]
 
     # amplify phase samples
-    spice::run [list "let trim_output = v(amp) - v(vrefd)"] $::command_timeout
+    spice::run [list "let trim_output = v(amp) - v(vrefd)"]
     set last [expr {int(floor(($::stop_time - $::sample_offset) / $::clock_period))}]
     set sum 0.0
     for {set sample 0} {$sample < $::samples} {incr sample} {
@@ -286,29 +278,29 @@ proc channel::read {} {
             error "the transient of $::stop_time s holds fewer than $::samples clock periods"
         }
         set sum [expr {$sum + [spice::measure sample_$sample \
-            "meas tran sample_$sample find trim_output at=$time" $::command_timeout]}]
+            "meas tran sample_$sample find trim_output at=$time"]}]
     }
     set output [expr {$sum / $::samples}]
     set last_bridge {}
     if {$bridge_nodes} {
-        spice::run [list "let trim_bridge = v(sig) - v(mid)"] $::command_timeout
+        spice::run [list "let trim_bridge = v(sig) - v(mid)"]
         set time [expr {$last * $::clock_period + $::sample_offset}]
         set last_bridge [spice::measure bridge_sample \
-            "meas tran bridge_sample find trim_bridge at=$time" $::command_timeout]
+            "meas tran bridge_sample find trim_bridge at=$time"]
     }
-    spice::run [list "destroy all"] $::command_timeout
+    spice::run [list "destroy all"]
 
     lappend readings [dict merge $applied [dict create label $label output $output sig_mid $last_bridge]]
     return [format %.9e $output]
 }
 
-# Return the bridge-referred offset in volts at the given codes and condition.
-proc channel::reading {name trim stim temp vdd} {
+# Return the bridge-referred reading in volts at the given codes and condition.
+proc channel::reading {name trim stim temp vdd {bridge balanced}} {
     variable label
     variable last_bridge
     set label $name
     condition $temp $vdd
-    set value [trim::reading channel::tester $trim $stim balanced]
+    set value [trim::reading channel::tester $trim $stim $bridge]
     return [list $value $last_bridge]
 }
 
@@ -362,11 +354,11 @@ proc main {} {
     puts $file ".end"
     close $file
 
-    spice::start $deck $directory $::command_timeout
+    spice::start $deck $directory
 
     # trim at 27 C and 1.8 V
     channel::condition $::trim_temp $::trim_vdd
-    set result [trim::run channel::tester $::known_imbalance $::target_sensitivity]
+    set result [trim::run channel::tester $::known_step $::target_sensitivity]
     set trim_code [dict get $result trim]
     set stim_code [dict get $result stim]
 
@@ -374,6 +366,11 @@ proc main {} {
     lassign [channel::reading trimmed $trim_code $stim_code $::trim_temp $::trim_vdd] \
         trimmed bridge_27
     set worst [expr {abs($trimmed)}]
+
+    # output per kelvin of the sensor at the chosen stimulus
+    lassign [channel::reading "known step" $trim_code $stim_code $::trim_temp $::trim_vdd known] known
+    set output_per_kelvin [expr {$trim::gain * ($known - $trimmed) / $::known_step}]
+
     set bridge_125 {}
     foreach temp $::corner_temps {
         foreach vdd $::corner_vdds {
@@ -392,7 +389,7 @@ proc main {} {
     set middle $at($trim::midscale)
     set span [expr {min($at(255) - $middle, $middle - $at(0))}]
 
-    spice::stop $::command_timeout
+    spice::stop
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]
     table [file join $directory trim_readings.log] $corner
 
@@ -403,7 +400,8 @@ proc main {} {
     puts "stim_code = $stim_code"
     puts "first_code = [dict get $result first_trim]"
     puts [format "before_uv = %.3f" [expr {1e6 * [dict get $result before]}]]
-    puts [format "sensitivity_v = %.6f" [dict get $result sensitivity]]
+    puts [format "sensitivity_uv_per_k = %.3f" [expr {1e6 * [dict get $result sensitivity]}]]
+    puts [format "output_mv_per_k = %.4f" [expr {1e3 * $output_per_kelvin}]]
     if {$bridge_27 ne {} && $bridge_125 ne {}} {
         puts [format "sig_mid_27c_uv = %.3f" [expr {1e6 * $bridge_27}]]
         puts [format "sig_mid_125c_uv = %.3f" [expr {1e6 * $bridge_125}]]

@@ -69,14 +69,14 @@ proc trim::search {tester stim} {
     return [dict create code $code reading [dict get $readings $code] readings $readings]
 }
 
-# Sensitivity and target are bridge-referred volts per unit of fractional imbalance.
+# Sensitivity and target are bridge-referred volts per kelvin of the sensor.
 proc trim::stim_for {sensitivity target} {
     variable full_scale
     if {![finite $sensitivity] || $sensitivity <= 0} {
-        error "trim: sensitivity $sensitivity V at STIM $full_scale is not positive and finite"
+        error "trim: sensitivity $sensitivity V/K at STIM $full_scale is not positive and finite"
     }
     if {![finite $target] || $target <= 0} {
-        error "trim: target sensitivity $target V is not positive and finite"
+        error "trim: target sensitivity $target V/K is not positive and finite"
     }
     set code [expr {round($full_scale * double($target) / $sensitivity)}]
     return [expr {min($full_scale, max(1, $code))}]
@@ -85,16 +85,16 @@ proc trim::stim_for {sensitivity target} {
 # The tester is a command prefix, called as
 #   {*}$tester stim CODE              set the stimulus DAC, CODE 0..255
 #   {*}$tester trim CODE              set the trim DAC, CODE 0..255
-#   {*}$tester bridge balanced|known  balance the bridge or apply the known imbalance
+#   {*}$tester bridge balanced|known  balance the bridge or step the sensor by the known step
 #   {*}$tester wake                   cycle EN and return once READY is high
 #   {*}$tester read                   return AMP - VREFD in volts
 # READY stays high when a code or the bridge changes, so every reading here
 # sets the codes and the bridge, wakes the channel and only then reads.
-proc trim::run {tester known_imbalance target} {
+proc trim::run {tester known_step target} {
     variable midscale
     variable full_scale
-    if {![finite $known_imbalance] || $known_imbalance == 0} {
-        error "trim: known imbalance \"$known_imbalance\" is not a nonzero number"
+    if {![finite $known_step] || $known_step == 0} {
+        error "trim: known step \"$known_step\" K is not a nonzero number"
     }
 
     # offset at full excitation
@@ -104,7 +104,7 @@ proc trim::run {tester known_imbalance target} {
 
     # sensitivity and stimulus
     set known [reading $tester $first_code $full_scale known]
-    set sensitivity [expr {($known - [dict get $first reading]) / $known_imbalance}]
+    set sensitivity [expr {($known - [dict get $first reading]) / $known_step}]
     set stim [stim_for $sensitivity $target]
 
     # offset at the chosen excitation

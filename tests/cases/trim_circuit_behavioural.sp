@@ -3,7 +3,7 @@
 
 .param s0=1 s1=1 s2=1 s3=1 s4=1 s5=1 s6=1 s7=1
 .param t0=0 t1=0 t2=0 t3=0 t4=0 t5=0 t6=0 t7=1
-.param imbalance=0
+.param sensor_temp=0
 .param offset=1m mismatch=-10m drift=2m supply_shift=100u
 .param trim_low=-50m trim_high=54m
 
@@ -37,7 +37,7 @@ bstimulus vdd top i = 2u*(u(v(stim0)-v(vdd)/2) + 2*u(v(stim1)-v(vdd)/2)
 
 * quarter bridge
 rupper_sensor top sig 350
-rsensor sig 0 {350*(1+imbalance)}
+rsensor sig 0 {350*(1+3.85e-3*sensor_temp)}
 rupper_reference top mid 350
 rreference mid 0 {350*(1+mismatch)}
 
