@@ -2,9 +2,10 @@ CONFIG := signoff/durtrim.toml
 
 .PHONY: all test top signoff clean
 
-all: logic
+all: logic layout
 
 include make/logic.mk
+include make/layout.mk
 
 # unit tests of the trim procedure, its bench driver, the logic generator and the linearity measure
 test: logic
