@@ -233,9 +233,4 @@ xend_lower_d end_lower_3 end vss sky130_fd_pr__res_high_po w=1.41 l=80.08
 * an always-on switch gives the termination the legs' Ron
 xend dump vdd end vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * quad D8 is a dummy unit
-
-* wire load
-cref ref vss 60f
-ciout iout vss 80f
-cdump dump vss 80f
 .ends dac_core
