@@ -16,10 +16,10 @@ test: logic
 	$(MAKE) logic-rtl-sim
 
 # the whole channel at the typical corner
-top: logic
+top: logic layout
 	signoff sim $(CONFIG) top --corner tt --out build/work/top-main
 
-signoff: logic
+signoff: logic layout
 	signoff run $(CONFIG)
 
 clean:

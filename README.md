@@ -16,9 +16,11 @@ durtrim is a duty-cycled resistive temperature-sensor channel, a hard macro on S
 
 The circuits are hand-written SPICE in `spice/`, one block a file. The logic is one SystemVerilog module in `rtl/`, synthesised to sky130_fd_sc_hd cells and turned into a SPICE subcircuit of the kit's cell transistors, which every bench that needs it simulates. The design and its budgets follow the durtrim architecture. The review of that plan is in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures.rst`.
 
+The stimulus DAC's ladder core, dac_core, is also drawn. `layout/dac_core.tcl` draws it in Magic from the kit's device generators, its own configuration `signoff/dac_core.toml` judges its DRC, LVS and INL on the extracted layout, and the channel benches simulate its extracted netlist. Its floorplan and sign-off figures are in the document Ladder core layout.
+
 ## Results
 
-Every figure below comes from the schematic netlists, as ngspice simulated them in the `signoff run` of `.ci/run` on a clean clone of commit 8eac043. Rows with samples hold 20 mismatch seeds at each of their corners. The model, logic and flow rows are not built yet and stand in `signoff/pending`.
+Every figure below comes from the schematic netlists, as ngspice simulated them in the `signoff run` of `.ci/run` on a clean clone of commit 8eac043. That run predates the drawn ladder core. Rows with samples hold 20 mismatch seeds at each of their corners. The model, logic and flow rows are not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,11 +70,13 @@ The whole-channel benches depart from the architecture's bench table in two ways
 
 The project needs the machine's own tools: ngspice 45, Yosys with read_slang, Icarus Verilog, Tcl 8.6 with tcllib, and `signoff`, the sign-off command that judges every row of the specification. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, and each of them stands in `signoff/pending`. The kit must be at `$PDK_ROOT/sky130A`.
 
-On a fresh machine these two commands do all the set-up, each building what it needs from source:
+On a fresh machine these commands do all the set-up, each building what it needs from source:
 
 | Command | What it does |
 |---|---|
-| `make top` | Builds the logic netlist and runs the whole channel at the typical corner: wake-up from power-down, +15 mV across the bridge, then balanced. It prints the reading, the settling error 1 ms after wake-up and the gain. |
+| `make top` | Builds the logic netlist and the ladder core layout and runs the whole channel at the typical corner: wake-up from power-down, +15 mV across the bridge, then balanced. It prints the reading, the settling error 1 ms after wake-up and the gain. |
+| `make layout` | Draws the ladder core in Magic and writes `build/layout/dac_core.gds`, which both sign-off configurations read. `make all` builds it too. |
+| `make layout-png` | Draws the picture of the ladder core layout in `doc/dac_core.png` from that GDS. |
 | `make test` | Builds the logic netlist and runs the unit tests of the trim procedure, its bench driver, the logic netlist generator and the linearity measure, and the Icarus bench of the logic. |
 
 `make signoff` runs the whole sign-off configuration, and `.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. On 8 cores that whole CI run took 33 minutes (1978 s), of which the sign-off run took most.
