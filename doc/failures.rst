@@ -130,3 +130,27 @@ gate voltage that its second stage had while running. In the stimulus servo
 that stage then pulled against the mirror's pull-up, and the power-down
 current read 92 uA. The clamp pulls the first-stage output to VSS while EN is
 low, and the power-down current is 0.055 uA at tt.
+
+Vias shrunk off the layout grid
+-------------------------------
+
+The first ladder core script placed via1 at head centres such as 83.4175 um,
+which lie between points of Magic's 5 nm grid. Magic snapped each box inward,
+and its via generator refused the result as under 0.26 um, so the drops from
+the heads had no vias. The script now snaps every via centre and every drawn
+edge to the grid before it paints.
+
+Unwired gate contact of the termination switch
+----------------------------------------------
+
+The termination switch's gate has a contact at each end of its finger, and the
+first layout wired only the top one to VDD. The bare contact's metal1 is
+0.067 um2, under the 0.083 um2 of rule met1.6 in Magic's full rules. Both
+contacts now run to the VDD riser.
+
+Thermometer code lost in the core bench
+---------------------------------------
+
+The first core bench set each thermometer input with ``supply*(rest > leg)``.
+ngspice's control language read ``>`` as an output redirection, and all 20 runs
+failed with 'RHS "supply*(rest" invalid'. The comparison is now ``gt``.
