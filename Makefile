@@ -2,10 +2,11 @@ CONFIG := signoff/durtrim.toml
 
 .PHONY: all test top signoff clean
 
-all: logic bench-clock
+all: logic bench-clock layout
 
 include make/logic.mk
 include make/benches.mk
+include make/layout.mk
 include make/crossings.mk
 
 # unit tests of the trim procedure, its bench driver, the logic generator, the linearity measure and the bench clock
@@ -18,10 +19,10 @@ test: logic bench-clock
 	$(MAKE) logic-rtl-sim
 
 # the whole channel at the typical corner
-top: logic bench-clock
+top: logic bench-clock layout
 	signoff sim $(CONFIG) top --corner tt --out build/work/top-main
 
-signoff: logic bench-clock
+signoff: logic bench-clock layout
 	signoff run $(CONFIG)
 
 clean:

@@ -8,7 +8,7 @@ CROSSING_JOBS ?= 4
 
 # Each bench runs once at each crossed corner without mismatch, four at a time, and the rows
 # that signoff judged there are gathered into one table.
-crossings: logic bench-clock
+crossings: logic bench-clock layout
 	@mkdir -p $(CROSSING_BUILD)
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 		xargs -P $(CROSSING_JOBS) -n 2 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 --samples 0 \
