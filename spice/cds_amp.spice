@@ -41,9 +41,15 @@ xcf sum right_f sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xop vrefd sum drive ibias en vdd vss opamp wp=40 lp=2 ntail=6 nout=10 wc=35 lz=18 wb=60 lb=3 lload=3
 
 * autozero switch
-* opened by the early phase, before the plate switches, so only its own constant charge lands on the summing node
+* opened by the early phase, before the plate switches, so the bridge and trim charge reach the summing node only through Cs and Cr
 xzn amp p1e sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzp amp p1eb sum vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* autozero dummies
+* Each is half its switch, shorted on the summing node and driven by the opposite phase, so it takes back the
+* half channel that the switch leaves there. Without dummies the switch moved AMP by 6.6 mV per volt of VDD.
+xzdn sum p1eb sum vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzdp sum p1e sum vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bridge switches
 * the bridge sits below 0.25 V, so NMOS alone serve
