@@ -130,3 +130,287 @@ gate voltage that its second stage had while running. In the stimulus servo
 that stage then pulled against the mirror's pull-up, and the power-down
 current read 92 uA. The clamp pulls the first-stage output to VSS while EN is
 low, and the power-down current is 0.055 uA at tt.
+
+Supply drift of the trimmed offset
+----------------------------------
+
+After trim, the amplifier's reading followed the supply by about 6.6 mV/V at
+AMP, 330 uV/V at the bridge, against the architecture's budget of 40 uV across
+1.62 to 1.98 V for the CDS residual. The amplifier input stayed still, since
+V(SIG) - V(MID) moved by 0.1 uV.
+
+The cause was found with a deck of the amplifier alone on the schematic, with
+the bias block, the clock generator and a balanced bridge source, which was not
+kept. Each group of devices had its own supply and was moved from 1.62 to
+1.98 V while the others stayed at 1.8 V. The autozero switch's NMOS and PMOS
+halves each had their gate driver from a clock generator of their own. The
+deck ran with reltol 1e-5 (see the next note). The table gives the change of
+AMP - VREFD in phase 2 and the same change referred to the bridge, at tt
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Before, AMP (uV)
+     - Before, bridge (uV)
+     - After, AMP (uV)
+     - After, bridge (uV)
+   * - autozero NMOS and its gate drive
+     - +2625
+     - +131.3
+     - +469
+     - +23.4
+   * - autozero PMOS, its gate drive and well
+     - -223
+     - -11.1
+     - -526
+     - -26.3
+   * - plate switches, their phases and wells
+     - -23
+     - -1.1
+     - -18
+     - -0.9
+   * - op-amp supply
+     - +7
+     - +0.3
+     - -5
+     - -0.2
+   * - bias block supply
+     - 0
+     - 0
+     - 0
+     - 0
+   * - all together
+     - +2387
+     - +119.3
+     - -82
+     - -4.1
+   * - all together, ss_cold
+     - +2050
+     - +102.5
+     - -97
+     - -4.9
+   * - all together, ff_hot
+     - +2857
+     - +142.8
+     - -39
+     - -2.0
+
+The autozero NMOS made almost all of it. Its gate falls from VDD, so the half
+of its channel that it leaves on the summing node grows with VDD and lands on
+the 100 fF Cf. The PMOS channel charge does not depend on VDD, so the PMOS half
+could not cancel it. The fix is a dummy of half the width beside each half of
+the switch, with drain and source on the summing node and its gate on the
+opposite phase. A first cut with dummies of 0.5 um on the 1 um switch left
+-62, -43 and -95 uV at AMP at tt, ss_cold and ff_hot. The switch is now 2 um
+wide for the phase-1 margin (see the gain note below), with dummies of 1 um.
+In the after columns, moving one half's drive alone also moves its clock edges
+against the other half's, so the two autozero rows are larger than what the
+two halves leave together.
+
+The offset at AMP without mismatch fell from 5.34 mV to 0.23 mV at tt, from
+4.35 mV to 0.11 mV at ss_cold and from 6.03 mV to 0.74 mV at ff_hot.
+
+Bench trim on the schematic gave the figures below, in uV at the bridge.
+Before the fix, the run at tt is from commit 9bb9042 and the others are from
+the sign-off run of commit 8eac043, which gave 122.9 to 178.2 uV over the
+three corners. After the fix, the runs are of the circuit with the op-amp of
+the gain note below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - tt, without mismatch
+     - 127.5
+     - 58.7
+   * - ss_cold, without mismatch
+     - 178.2
+     - 67.9
+   * - ff_hot, without mismatch
+     - not run
+     - 27.3
+   * - tt, worst of 20 seeds
+     - 163.3
+     - 215.5
+
+The worst seed after the fix, sample 15 at -40 C and 1.98 V, is an error of
+the simulation (see the next note), and the figures before the fix were read
+at the same tolerance. Repeated with reltol 1e-5, the 100
+readings of the 20 seeds stay within 60.7 uV, and no seed moves by more than
+29.3 uV between 1.62 and 1.98 V at either temperature.
+
+Trim readings at the default tolerance
+--------------------------------------
+
+With the dummies in place, bench trim on the schematic read -156 uV in tt
+sample 1 at -40 C and 1.98 V, while its other readings stayed within 41 uV.
+A deck that repeated that reading with the same mismatch draw showed the
+summing node 141 uV away from its autozero value at the end of phase 2. The
+same reading with reltol 1e-5 gave -12 uV, and with reltol 1e-6 and 5 ns steps
+-12 uV too. ngspice ends a Newton iteration once each node moves by less than
+reltol times its voltage, which is 0.6 mV on the 0.6 V summing node at the
+default reltol of 1e-3. The error then stays on the floating summing node as
+charge, and Cs + Cr + Cf multiply it by 31 at AMP.
+
+An option line in the trim circuit with reltol 1e-5, and then 1e-4, was
+tried. With either, the four mismatch samples ran, but the run at tt without
+mismatch failed, since its operating point at -40 C failed gmin and source
+stepping and ngspice fell back to a transient operating point, which the
+bench rejects. The option was taken out again, so bench trim still runs at the
+default tolerance, and its figures carry errors of this kind, those from
+before the dummies too.
+
+With the circuit of the gain note below, the run at tt without mismatch reads
+58.7 uV, where a deck of the same readings with reltol 1e-5 gives 18 uV at
+worst. Over 20 seeds the bench's worst is 215.5 uV, against 60.7 uV from the
+deck, and the four seeds that the bench read farthest from the deck all erred
+at -40 C and 1.98 V. A tolerance at which the servos' operating point still
+converges is not found yet.
+
+Amplifier gain short of 20
+--------------------------
+
+Bench top read a channel gain of 19.863 at tt and 19.874 at AMP, on the
+schematic of commit 8eac043. The op-amp's 79.1 dB against a feedback factor
+of 1/29 in phase 2 explains 0.33 %. The rest was settling. A deck of the
+amplifier alone on the schematic, loaded by the biquad's input branch and
+started from an operating point in phase 1, read the gain for a 15 mV bridge
+signal at several times in phase 2. It was not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time into phase 2
+     - 0.3 us
+     - 1.0 us
+     - 1.5 us
+     - 2.0 us
+     - 2.4 us
+     - 2.49 us
+   * - Gain at tt
+     - 9.960
+     - 17.913
+     - 19.293
+     - 19.734
+     - 19.859
+     - 19.874
+
+The phase-2 loop crossed unity at 370 kHz, a time constant of 0.43 us, so the
+2.5 us phase left about 0.3 % of the step. Its Miller capacitor had been raised
+to 2.5 pF for the phase-1 margin, where the output drives all of Cs + Cr
+through the autozero switch.
+
+A deck of the amplifier's two loops alone, with the injection of bench
+stability and the biquad as load, tried the changes below on the schematic at
+tt. The gain is that of the deck above at the end of phase 2. The switch is
+the autozero switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Phase-1 margin (deg)
+     - Phase-2 crossing (kHz)
+     - Open-loop gain (dB)
+     - Gain
+   * - none
+     - 74.2
+     - 370
+     - 79.1
+     - 19.874
+   * - input pair L 1 um
+     - 72.0
+     - 473
+     - 74.7
+     - 19.893
+   * - switch 2 um, Miller 1.57 pF
+     - 58.4
+     - 572
+     - 79.1
+     - 19.940
+   * - switch 2 um, Miller 1.57 pF, output stage 84 uA
+     - 59.6
+     - 567
+     - 79.1
+     - 19.940
+   * - switch 2 um, tail 50 uA
+     - 66.7
+     - 507
+     - 78.4
+     - 19.929
+   * - loads L 4 um
+     - 61.4
+     - 369
+     - 80.5
+     - 19.883
+   * - loads L 5 um
+     - 48.6
+     - 367
+     - 81.4
+     - 19.888
+
+Neither more output current nor longer devices helped the phase-1 margin. The
+second-stage driver kept the loads' length of 3 um and W/L of 20, so its gate
+on the first stage, 180 um2, grew with every step of output current and with
+the square of the length, and its capacitance set the second pole. A shorter
+input pair lost the open-loop gain that the faster loop had won.
+
+The amplifier now has an op-amp of its own, cds_opamp in the amplifier's
+netlist, which leaves the op-amp of the other blocks as it was. Its mirror
+load is cascoded, which adds about 4.5 dB. The driver's length is 1.5 um,
+which quarters its gate area. The Miller capacitor is 1.46 pF with 8.6 kohm
+in series, and the autozero switch is 2 um wide, which gave 5 degrees in
+phase 1. The cascode bias costs 5 uA more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase-1 margin (deg)
+     - Phase-2 crossing (kHz)
+     - Open-loop gain (dB)
+     - Gain, amplifier deck
+   * - tt
+     - 74.8
+     - 622
+     - 82.0
+     - 19.958
+   * - ss_cold
+     - 76.4
+     - 624
+     - 82.4
+     - 19.961
+   * - ff_hot
+     - 70.8
+     - 610
+     - 79.6
+     - 19.947
+
+Bench top on the schematic, which had read 19.863 to 19.889 over the three
+corners before, now gives the figures below. Bench current gives an active
+current of 311.5 uA at tt, against 306.4 uA before, and bench stability gives
+the amplifier's margins in the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Channel gain
+     - Gain at AMP
+     - Settling error at 1 ms (%)
+   * - tt
+     - 19.935
+     - 19.961
+     - 0.148
+   * - ss_cold
+     - 19.932
+     - 19.965
+     - 0.155
+   * - ff_hot
+     - 19.969
+     - 19.956
+     - 0.259
