@@ -68,3 +68,8 @@ xsensor posst sig 0 temperature sensor_bridge
 
 * wire load of the filter input
 camp amp 0 150f
+
+* tolerance
+* Tighten reltol and chgtol for every reading. At the defaults, ngspice left up to 0.6 mV of error as
+* charge on the floating summing node in phase 2, 500 uV at the bridge in one reading at -40 C, 1.98 V.
+.options reltol=1e-4 chgtol=1e-16

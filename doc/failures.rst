@@ -305,8 +305,60 @@ With the circuit of the gain note below, the run at tt without mismatch reads
 58.7 uV, where a deck of the same readings with reltol 1e-5 gives 18 uV at
 worst. Over 20 seeds the bench's worst is 215.5 uV, against 60.7 uV from the
 deck, and the four seeds that the bench read farthest from the deck all erred
-at -40 C and 1.98 V. A tolerance at which the servos' operating point still
-converges is not found yet.
+at -40 C and 1.98 V.
+
+A third attempt set the options from the control block of a deck that took
+one reading at tt without mismatch, at TRIM 129 and STIM 227, after a reset
+and an operating point, as the bench does. Every operating point converged
+there by true gmin stepping. The table gives the reading at the bridge in uV.
+The last row, with reltol 1e-5, chgtol 1e-17 and 10 ns steps, stands as the
+reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 27 C, 1.8 V
+     - Run time at -40 C (s)
+   * - defaults
+     - not run
+     - 513.9
+     - not run
+     - 13
+   * - chgtol 1e-18
+     - 18.5
+     - 3.2
+     - 6.6
+     - 17
+   * - reltol 1e-4
+     - not run
+     - 85.0
+     - not run
+     - not timed
+   * - reltol 1e-4, chgtol 1e-16
+     - 13.8
+     - 4.9
+     - 5.0
+     - 19
+   * - reltol 1e-4, chgtol 1e-18
+     - 14.3
+     - 9.7
+     - 6.4
+     - 27
+   * - reltol 1e-5, chgtol 1e-17, 10 ns steps
+     - 15.5
+     - 12.2
+     - 5.9
+     - not timed
+
+chgtol alone was not enough, since the bench with it read the sensitivity at
+181.0 uV/K, against 170.2 uV/K from the bridge's own formula, and so chose
+STIM 211. The trim circuit now sets reltol 1e-4 and chgtol 1e-16. With them
+bench trim at tt read the sensitivity at 171.6 uV/K and chose STIM 223, and
+over 20 seeds the trimmed offset stayed within 79.3 uV. A run of the bench
+takes about 3.4 minutes of one core, against about 1.3 before.
 
 Amplifier gain short of 20
 --------------------------
