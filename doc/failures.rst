@@ -357,8 +357,8 @@ chgtol alone was not enough, since the bench with it read the sensitivity at
 181.0 uV/K, against 170.2 uV/K from the bridge's own formula, and so chose
 STIM 211. The trim circuit now sets reltol 1e-4 and chgtol 1e-16. With them
 bench trim at tt read the sensitivity at 171.6 uV/K and chose STIM 223, and
-over 20 seeds the trimmed offset stayed within 79.3 uV. A run of the bench
-takes about 3.4 minutes of one core, against about 1.3 before.
+over 20 seeds the trimmed offset stayed within 79.3 uV. Those 21 runs of the
+bench took 3.4 minutes of one core each on average.
 
 Amplifier gain short of 20
 --------------------------

@@ -59,12 +59,16 @@ Every figure below comes from the schematic netlists, as ngspice simulated them 
 | dac | operating point of the stimulus DAC, mirror, bridge and decoders at each of the 256 STIM codes, with DNL and INL from `benches/linearity.tcl` |
 | vref | operating point of the trim DAC and decoders at each of the 256 TRIM codes |
 | trim | the production trim procedure in `trim/trim.tcl`, run by `trim/bench.tcl` against one ngspice process that keeps its mismatch draw |
-| top | the whole channel from power-down: +15 mV across the bridge until 1.2 ms, then balanced until 2.0 ms |
-| response | the whole channel: its DC gain, then a 2 kHz bridge signal |
+| top | the whole channel from power-down: the sensor at 96 C (+15 mV across the bridge) until 1.2 ms, then at 0 C (balanced) until 2.4 ms |
+| response | the whole channel: balanced, then the sensor at 96 C for its DC gain, then a 30 K swing at 2 kHz |
 | current | the whole channel at STIM = 255, then in power-down |
 | stability | loop gain of every feedback loop by Middlebrook's injection, with the switches held in each phase |
+| rewake | the sequencer's cell transistors, woken, with EN dropped during the wake-up and raised again |
+| core | operating point of the drawn ladder core alone at each of the 256 codes, with IOUT and DUMP held at 0.6 V (configuration `signoff/dac_core.toml`) |
 
-The whole-channel benches depart from the architecture's bench table in two ways. They drive CLK through 1 kohm with 0.1 ns edges rather than 5 ns, because with slow edges ngspice stepped across the sequencer's clock edge and its flops raced through in the simulator. The top bench ends at 2.0 ms rather than 2.4 ms, since the balanced part then still lasts 0.8 ms, which settles the filter to 0.1 %, and the shorter run keeps CI inside its time.
+Every bridge bench holds the same sensor model, `benches/sensor.sp`. The sensor is 350 ohm at 0 C with a coefficient of 3.85e-3 /K, and its temperature is set by the bench apart from the die temperature. The matched external leg is 350 ohm with its coefficient taken as 0 /K, so the bridge balances with the sensor at 0 C whatever the die temperature.
+
+The whole-channel benches and rewake drive CLK through 1 kohm with 0.1 ns edges rather than the architecture's 5 ns. The clock is one PWL source that lists every edge, written by `benches/clock.tcl`. ngspice lost some edges of a repeating source and then stepped across the sequencer's flops in one step, and with 5 ns edges the flops still raced in the middle of the ramp. The failure and the runs that showed it are in `doc/failures.rst`.
 
 ## Setting up and running
 
