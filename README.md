@@ -74,16 +74,24 @@ The whole-channel benches and rewake drive CLK through 1 kohm with 0.1 ns edges 
 
 The project needs the machine's own tools: ngspice 45, Yosys with read_slang, Icarus Verilog, Tcl 8.6 with tcllib, and `signoff`, the sign-off command that judges every row of the specification. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, and each of them stands in `signoff/pending`. The kit must be at `$PDK_ROOT/sky130A`.
 
-On a fresh machine these commands do all the set-up, each building what it needs from source:
+On a fresh machine these two commands do all the set-up, each building what it needs from source:
 
 | Command | What it does |
 |---|---|
-| `make top` | Builds the logic netlist and the ladder core layout and runs the whole channel at the typical corner: wake-up from power-down, +15 mV across the bridge, then balanced. It prints the reading, the settling error 1 ms after wake-up and the gain. |
-| `make layout` | Draws the ladder core in Magic and writes `build/layout/dac_core.gds`, which both sign-off configurations read. `make all` builds it too. |
-| `make layout-png` | Draws the picture of the ladder core layout in `doc/dac_core.png` from that GDS. |
-| `make test` | Builds the logic netlist and runs the unit tests of the trim procedure, its bench driver, the logic netlist generator and the linearity measure, and the Icarus bench of the logic. |
+| `make top` | Builds the logic netlist, the bench clock and the ladder core layout, and runs the whole channel at the typical corner: wake-up from power-down with the sensor at 96 C (+15 mV across the bridge), then balanced. It prints the reading, the settling error 1 ms after wake-up and the gain. |
+| `make test` | Builds what the tests need and runs the unit tests of the trim procedure, its bench driver, the logic netlist generator, the linearity measure and the bench clock, and the Icarus bench of the logic. |
 
-`make signoff` runs the whole sign-off configuration, and `.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. On 8 cores that whole CI run took 33 minutes (1978 s), of which the sign-off run took most.
+Other targets serve the design work:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | runs the channel's whole sign-off configuration |
+| `make layout` | draws the ladder core in Magic and writes `build/layout/dac_core.gds`, which both sign-off configurations read (`make all` builds it too) |
+| `make layout-png` | draws the picture of the ladder core layout in `doc/dac_core.png` from that GDS |
+| `make crossings` | runs each block's shortest bench once at the four crossed corners of `crossings/durtrim.toml`, outside CI, and gathers the figures in `build/crossings/table.md` |
+| `make logic-spice-sim` | runs the logic's own checks on its transistor netlist in ngspice, about four minutes |
+
+`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. @CITIME@
 
 ## Pins
 
