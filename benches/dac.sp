@@ -50,12 +50,10 @@ xbridge top mid vss bridge
 vtemperature temperature 0 0
 xsensor top sig vss temperature sensor_bridge
 
-* Plain Newton from a zero start never converges in this circuit, so every op would fail
-* it first and then step gmin. Skip the failing start.
-
-* The servo loops reach their operating point only by gmin stepping, so skip the direct
-* Newton attempt at each code. It saves about a quarter of the run and changes no result.
-.option noopiter
+* Plain Newton never converges in the servo loop, even from a nodeset near the answer, so every
+* op skips it. Source stepping then reaches each point in a third of the iterations that gmin
+* stepping took, and moved DNL and INL by up to 0.012 LSB, inside the solver's own tolerance.
+.option noopiter gminsteps=0
 
 .control
 set num_threads=1

@@ -193,6 +193,13 @@ test readings-table {the readings go to a table in the work folder} -body {
     list [llength $lines] [lindex $lines 0] [lindex $lines 1 0]
 } -result {28 {Readings at corner tt, trimmed at 27 C and 1.8 V.} reading}
 
+test repeated-state {a state read twice is simulated once} -body {
+    bench repeated [behavioural $known_values] [file join $cases trim_header_typical.sp]
+    set table [split [string trim [contents [file join $scratch repeated run trim_readings.log]]] \n]
+    set transcript [contents [file join $scratch repeated run ngspice.log]]
+    list [expr {[llength $table] - 2}] [regexp -all {No\. of Data Rows} $transcript]
+} -result {26 24}
+
 test deck-threads {the deck runs ngspice on one thread} -body {
     bench threads [behavioural $known_values] [file join $cases trim_header_typical.sp]
     regexp {\.control\nset num_threads=1\n\.endc} \

@@ -182,6 +182,7 @@ namespace eval channel {
     variable readings {}
     variable bridge_nodes 0
     variable last_bridge {}
+    variable known_states [dict create]
 }
 
 proc channel::bits {prefix code} {
@@ -248,6 +249,17 @@ proc channel::read {} {
         error "a reading before the first wake"
     }
 
+    # Every reading starts from the operating point of its state, so a state already read
+    # gives the same reading and is not simulated again.
+    variable known_states
+    set state [list [dict get $applied stim] [dict get $applied trim] [dict get $applied bridge] \
+        [dict get $applied temp] [dict get $applied vdd]]
+    if {[dict exists $known_states $state]} {
+        lassign [dict get $known_states $state] output last_bridge
+        lappend readings [dict merge $applied [dict create label $label output $output sig_mid $last_bridge]]
+        return [format %.9e $output]
+    }
+
     # transient from an operating point
     set lines [spice::run [list "tran $::time_step $::stop_time"]]
     if {![regexp {No\. of Data Rows : ([0-9]+)} [join $lines \n] -> rows] || $rows == 0} {
@@ -290,6 +302,7 @@ proc channel::read {} {
     }
     spice::run [list "destroy all"]
 
+    dict set known_states $state [list $output $last_bridge]
     lappend readings [dict merge $applied [dict create label $label output $output sig_mid $last_bridge]]
     return [format %.9e $output]
 }
