@@ -9,13 +9,14 @@ include make/benches.mk
 include make/layout.mk
 include make/crossings.mk
 
-# unit tests of the trim procedure, its bench driver, the logic generator, the linearity measure and the bench clock
+# unit tests of the trim procedure, its bench driver, the logic generator, the linearity and response measures and the bench clock
 test: logic bench-clock
 	tclsh tests/trim.test
 	tclsh tests/trim_bench.test
 	tclsh tests/logic_to_spice.test
 	tclsh tests/linearity.test
 	tclsh tests/clock.test
+	tclsh tests/response.test
 	$(MAKE) logic-rtl-sim
 
 # the whole channel at the typical corner

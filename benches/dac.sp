@@ -51,9 +51,9 @@ vtemperature temperature 0 0
 xsensor top sig vss temperature sensor_bridge
 
 * Plain Newton never converges in the servo loop, even from a nodeset near the answer, so every
-* op skips it. Source stepping then reaches each point in a third of the iterations that gmin
-* stepping took, and moved DNL and INL by up to 0.012 LSB, inside the solver's own tolerance.
-.option noopiter gminsteps=0
+* op skips it and starts with gmin stepping. Keep gmin stepping, since source stepping failed at
+* 39 codes of ss_cold sample 8, and ngspice's transient op then stopped 10 us in with the servo still off.
+.option noopiter
 
 .control
 set num_threads=1

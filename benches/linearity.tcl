@@ -4,6 +4,8 @@ proc fail {message} {
 }
 
 # The currents by code, from a log. Any other line of the log is ngspice's own.
+# Refuse a log in which an op fell back to ngspice's transient op, whose result can be a
+# servo still slewing.
 proc read_points {path} {
     if {![file readable $path]} {
         error "cannot read $path"
@@ -15,6 +17,9 @@ proc read_points {path} {
     set number 0
     foreach line $lines {
         incr number
+        if {[regexp {Transient op started} $line]} {
+            error "line $number of $path shows an operating point taken from ngspice's transient op, which need not be a DC solution"
+        }
         if {![regexp {^\s*stim_point(\s|$)} $line]} {
             continue
         }

@@ -47,10 +47,11 @@ rtrim1 low trim1 1k
 rtrim0 low trim0 1k
 
 * sensor and external leg
-* The sensor is at 0 C, balanced, until 0.5 ms, then at 96 C, +15 mV across the bridge, and from
-* 1.3 ms it swings by 30 K at 2 kHz about 96 C. The held part and the lead-in to the swing last 0.7 ms
-* or more, which settles the filter to 0.1 %, and the swing starts at its zero to add no step.
-btemperature temperature 0 v = time < 0.5m ? 0 : (time < 1.3m ? 96 : 96 + 30*sin(2*pi*2k*(time - 1.3m)))
+* The sensor is at 0 C, balanced, until 1.2 ms, then swings by 30 K at 2 kHz about 96 C, +15 mV
+* across the bridge. Take the balanced reading after READY, since the logic's counter stops there
+* and the output moves by about 0.5 mV in ngspice as it does. The swing starts at its zero, and the
+* window of one period begins 0.65 ms later, when the step's mean tail over it is below 0.1 %.
+btemperature temperature 0 v = time < 1.2m ? 0 : 96 + 30*sin(2*pi*2k*(time - 1.2m))
 xsensor posst sig negst temperature sensor_bridge
 
 xdut vdd 0 en clk stim7 stim6 stim5 stim4 stim3 stim2 stim1 stim0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
@@ -62,33 +63,59 @@ cload out 0 1p
 .control
 set num_threads=1
 save v(out) v(vrefd) v(sig) v(xdut.mid)
-tran 50n 2.5m
+tran 50n 2.35m
 
 let output = v(out) - v(vrefd)
 let bridge = v(sig) - v(xdut.mid)
 
-* DC gain, from the held and the balanced readings at the end of phase 2, as the top bench takes it
-meas tran out_balanced find output at=499.95u
-meas tran bridge_balanced avg bridge from=450u to=500u
-meas tran out_held find output at=1299.95u
-meas tran bridge_held avg bridge from=1250u to=1300u
-let dc_gain = (out_held - out_balanced)/(bridge_held - bridge_balanced)
+* readings on an even time grid of the analysis's own step
+linearize output bridge
 
-* 2 kHz components over one whole period, begun 0.7 ms after the swing starts
-let out_swing = output - out_held
-let bridge_swing = bridge - bridge_held
-let out_cosine = out_swing*cos(2*pi*2k*time)
-let out_sine = out_swing*sin(2*pi*2k*time)
-let bridge_cosine = bridge_swing*cos(2*pi*2k*time)
-let bridge_sine = bridge_swing*sin(2*pi*2k*time)
-meas tran out_c integ out_cosine from=2m to=2.5m
-meas tran out_s integ out_sine from=2m to=2.5m
-meas tran bridge_c integ bridge_cosine from=2m to=2.5m
-meas tran bridge_s integ bridge_sine from=2m to=2.5m
+* sample grid at the end of phase 2, as the next stage takes the output
+let step = time[1] - time[0]
+let stride = floor(5e-6/step + 0.5)
+
+* balanced means over the last ten clock periods before the swing
+let first = floor(1154.95e-6/step + 0.5)
+let out_balanced = 0
+let bridge_balanced = 0
+let k = 0
+while k < 10
+  let index = first + stride*k
+  let out_balanced = out_balanced + output[index]/10
+  let bridge_balanced = bridge_balanced + bridge[index]/10
+  let k = k + 1
+end
+
+* means and 2 kHz components over one period of the swing, 0.65 ms after it starts
+let first = floor(1849.95e-6/step + 0.5)
+let count = 100
+let out_sum = 0
+let bridge_sum = 0
+let out_c = 0
+let out_s = 0
+let bridge_c = 0
+let bridge_s = 0
+let k = 0
+while k < count
+  let index = first + stride*k
+  let phase = 2*pi*2e3*time[index]
+  let out_sum = out_sum + output[index]
+  let bridge_sum = bridge_sum + bridge[index]
+  let out_c = out_c + output[index]*cos(phase)
+  let out_s = out_s + output[index]*sin(phase)
+  let bridge_c = bridge_c + bridge[index]*cos(phase)
+  let bridge_s = bridge_s + bridge[index]*sin(phase)
+  let k = k + 1
+end
+let last_sample_us = 1e6*time[first + stride*(count - 1)]
+
+* DC gain from the means, and the 2 kHz components, in which the means cancel over a whole period
+let dc_gain = (out_sum/count - out_balanced)/(bridge_sum/count - bridge_balanced)
 let ac_gain = sqrt(out_c^2 + out_s^2)/sqrt(bridge_c^2 + bridge_s^2)
 
 let drop_db = 20*log10(dc_gain/ac_gain)
-let bridge_peak_mv = 1e3*sqrt(bridge_c^2 + bridge_s^2)/0.25m
-print dc_gain ac_gain drop_db bridge_peak_mv
+let bridge_peak_mv = 1e3*2*sqrt(bridge_c^2 + bridge_s^2)/count
+print out_balanced dc_gain ac_gain drop_db bridge_peak_mv last_sample_us
 .endc
 .end

@@ -49,8 +49,9 @@ rtrim0 low trim0 1k
 
 * sensor and external leg
 * the sensor is at 96 C, +15 mV across the bridge, until 1.2 ms and then at 0 C, balanced
-* The balanced part lasts 1.2 ms. After 0.8 ms the filter's tail still held 0.36 mV of the
-* 300 mV step, which read the gain 0.12 % low.
+* The balanced part lasts 1 ms. After 0.8 ms the filter's tail still held 0.36 mV of the
+* 300 mV step, which read the gain 0.12 % low. The filter's time constant of 112 us leaves about
+* 0.06 mV after 1 ms.
 vtemperature temperature 0 pwl(0 96 1.2m 96 1.201m 0)
 xsensor posst sig negst temperature sensor_bridge
 
@@ -63,7 +64,7 @@ cload out 0 1p
 .control
 set num_threads=1
 save v(out) v(vrefd) v(sig) v(xdut.mid) v(ready) v(xdut.amp)
-tran 50n 2.4m
+tran 50n 2.2m
 
 let output = v(out) - v(vrefd)
 let bridge = v(sig) - v(xdut.mid)
@@ -72,11 +73,11 @@ let amplifier = v(xdut.amp) - v(vrefd)
 * readings at the end of phase 2
 meas tran out_wake find output at=1009.95u
 meas tran out_final find output at=1199.95u
-meas tran out_balanced find output at=2399.95u
+meas tran out_balanced find output at=2199.95u
 meas tran amp_final find amplifier at=1199.95u
-meas tran amp_balanced find amplifier at=2399.95u
+meas tran amp_balanced find amplifier at=2199.95u
 meas tran bridge_final avg bridge from=1150u to=1200u
-meas tran bridge_balanced avg bridge from=2350u to=2400u
+meas tran bridge_balanced avg bridge from=2150u to=2200u
 meas tran ready_time when v(ready)=0.9 rise=1
 
 let step = out_final - out_balanced

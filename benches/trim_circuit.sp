@@ -6,12 +6,9 @@
 .include ../build/logic/durtrim_logic.spice
 .include sensor.sp
 
-.param s0=1 s1=1 s2=1 s3=1 s4=1 s5=1 s6=1 s7=1
-.param t0=0 t1=0 t2=0 t3=0 t4=0 t5=0 t6=0 t7=1
-.param sensor_temp=0
-
 * supply, reference and clock
-* the clock starts high, so the operating point is taken in the autozero phase
+* The bench sets the code sources and vtemperature for each reading and the supply as the
+* parameter vdd. The clock starts high, so the operating point is taken in the autozero phase.
 vsupply vdd 0 {vdd}
 vreference reference 0 0.6
 rreference reference vrefd 20
@@ -27,22 +24,22 @@ vrun run 0 {vdd}
 vhold hold 0 0
 
 * code bits
-vstim0 stim0 0 {vdd*s0}
-vstim1 stim1 0 {vdd*s1}
-vstim2 stim2 0 {vdd*s2}
-vstim3 stim3 0 {vdd*s3}
-vstim4 stim4 0 {vdd*s4}
-vstim5 stim5 0 {vdd*s5}
-vstim6 stim6 0 {vdd*s6}
-vstim7 stim7 0 {vdd*s7}
-vtrim0 trim0 0 {vdd*t0}
-vtrim1 trim1 0 {vdd*t1}
-vtrim2 trim2 0 {vdd*t2}
-vtrim3 trim3 0 {vdd*t3}
-vtrim4 trim4 0 {vdd*t4}
-vtrim5 trim5 0 {vdd*t5}
-vtrim6 trim6 0 {vdd*t6}
-vtrim7 trim7 0 {vdd*t7}
+vstim0 stim0 0 {vdd}
+vstim1 stim1 0 {vdd}
+vstim2 stim2 0 {vdd}
+vstim3 stim3 0 {vdd}
+vstim4 stim4 0 {vdd}
+vstim5 stim5 0 {vdd}
+vstim6 stim6 0 {vdd}
+vstim7 stim7 0 {vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 0
+vtrim6 trim6 0 0
+vtrim7 trim7 0 {vdd}
 
 * decoders, the logic's own gates
 xdecoders stim5 stim6 stim7 trim5 trim6 trim7
@@ -63,7 +60,7 @@ xclock clk run hold amp1 amp1b amp1e amp1eb amp2 amp2b amp2e amp2eb
 xamp sig mid vtrim vrefd amp amp ib_amp enable amp1 amp1b amp1e amp1eb amp2 amp2b vdd 0 cds_amp
 
 * sensor and external leg, balanced with the sensor at 0 C
-vtemperature temperature 0 {sensor_temp}
+vtemperature temperature 0 0
 xsensor posst sig 0 temperature sensor_bridge
 
 * wire load of the filter input
@@ -73,3 +70,8 @@ camp amp 0 150f
 * Tighten reltol and chgtol for every reading. At the defaults, ngspice left up to 0.6 mV of error as
 * charge on the floating summing node in phase 2, 500 uV at the bridge in one reading at -40 C, 1.98 V.
 .options reltol=1e-4 chgtol=1e-16
+
+* operating point
+* Start every operating point with gmin stepping, which clears the previous solution, so that
+* each reading starts as it would after a reset.
+.option noopiter

@@ -87,8 +87,20 @@ converging, and every operating point with an op-amp fell back to gmin
 stepping. With a pull-up of L = 0.5 um and a clamp of L = 1 um, a deck of an
 op-amp follower alone converges in 7 iterations.
 The stimulus and trim servos still need gmin stepping at every code, so the DAC
-benches skip the direct attempt with ``noopiter``. The cause in the servo loops
-is not found yet.
+benches skip the direct attempt with ``noopiter``. In the stimulus servo the
+cause lies in the mirror. A deck of one mirror unit alone, its gate held at
+0.47 V, its W = 100 um cascode biased by the 1/2 lvt diode at 5 uA and its
+drain into 10 kohm, fails plain Newton at ss_cold with mismatch sample 8, and
+converges at once with the cascode gate held by a source or a cascode of
+W = 10 um. The mirror is right as drawn, so the benches keep gmin stepping.
+
+Source stepping needs about a third of the iterations, and bench dac used it
+for a while. In one sign-off run it failed at 39 of the 256 codes of ss_cold
+sample 8, and ngspice then fell back to its transient operating point. That
+stops after 10 us with the servo still off, and it returned about 40 pA at
+codes 34, 130 and 243, a DNL of 243 LSB. Bench dac now starts with gmin
+stepping again, which reached every code of that sample. The linearity measure
+refuses a log in which ngspice started a transient operating point.
 
 The DAC benches first held the whole logic block for its decoders, and its
 flops made each operating point take about a second. The generator now also

@@ -129,6 +129,7 @@ foreach {name message} {
     no_value "is not \"stim_point CODE AMPERES\""
     beyond_range "beyond 255"
     flat "does not exceed"
+    transient_op "transient op"
 } {
     test fail-$name "the post script fails on $name" -body {
         lassign [post $name] status output

@@ -228,7 +228,7 @@ test fails-nan {a circuit whose output has no value fails} -body {
 test fails-parameter {a circuit without a trim bit fails} -body {
     failure [bench no_trim7 [circuit trim_circuit_no_trim7.sp] \
         [file join $cases trim_header_typical.sp]]
-} -match glob -result {1 0 {trim bench: ngspice failed at alterparam*: Error: parameter 't7' not found,}}
+} -match glob -result {1 0 {trim bench: ngspice failed at alter*: Error: no such device or model name vtrim7*}}
 
 test fails-header {a header that names a missing kit fails} -body {
     failure [bench nokit [behavioural $known_values] [file join $cases trim_header_nokit.sp]]

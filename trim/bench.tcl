@@ -183,24 +183,43 @@ namespace eval channel {
     variable bridge_nodes 0
     variable last_bridge {}
     variable known_states [dict create]
+    variable loaded_vdd {}
 }
 
-proc channel::bits {prefix code} {
+proc channel::code {code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 255} {
         error "code \"$code\" is not 0..255"
     }
-    set commands {}
-    for {set bit 0} {$bit < 8} {incr bit} {
-        lappend commands "alterparam $prefix$bit=[expr {($code >> $bit) & 1}]"
-    }
-    return $commands
+    return $code
 }
 
 proc channel::condition {temp vdd} {
     variable pending
-    spice::run [list "alterparam vdd=$vdd"]
     dict set pending temp $temp
     dict set pending vdd $vdd
+}
+
+# Alter the code and sensor sources rather than parameters, since a parameter takes effect only
+# after a reset, which parses the whole netlist again and costs a second. Only a new supply
+# needs one.
+proc channel::apply {} {
+    variable pending
+    variable loaded_vdd
+    set vdd [dict get $pending vdd]
+    set commands {}
+    if {$vdd ne $loaded_vdd} {
+        lappend commands "alterparam vdd=$vdd" reset "option noinit" "save v(amp) v(vrefd) v(sig) v(mid)"
+        set loaded_vdd $vdd
+    }
+    foreach {name source} {stim vstim trim vtrim} {
+        set code [dict get $pending $name]
+        for {set bit 0} {$bit < 8} {incr bit} {
+            lappend commands "alter $source$bit dc = [expr {(($code >> $bit) & 1) * $vdd}]"
+        }
+    }
+    set sensor_temp [expr {[dict get $pending bridge] eq "known" ? $::known_step : 0}]
+    lappend commands "alter vtemperature dc = $sensor_temp" "option temp=[dict get $pending temp]"
+    spice::run $commands
 }
 
 proc channel::tester {action args} {
@@ -211,23 +230,16 @@ proc channel::tester {action args} {
             if {[llength $args] != 1} {
                 error "tester $action needs one code"
             }
-            set prefix [expr {$action eq "stim" ? "s" : "t"}]
-            spice::run [bits $prefix [lindex $args 0]]
-            dict set pending $action [lindex $args 0]
+            dict set pending $action [code [lindex $args 0]]
         }
         bridge {
-            switch -- [lindex $args 0] {
-                balanced { set sensor_temp 0 }
-                known { set sensor_temp $::known_step }
-                default { error "tester bridge needs balanced or known, not \"$args\"" }
+            if {[lindex $args 0] ni {balanced known} || [llength $args] != 1} {
+                error "tester bridge needs balanced or known, not \"$args\""
             }
-            spice::run [list "alterparam sensor_temp=$sensor_temp"]
             dict set pending bridge [lindex $args 0]
         }
         wake {
-            # Reset restores the deck's temperature and drops the save list, so set both again.
-            spice::run [list reset "option temp=[dict get $pending temp]" "option noinit" \
-                "save v(amp) v(vrefd) v(sig) v(mid)"]
+            apply
             set applied $pending
         }
         read {

@@ -1,9 +1,6 @@
-* A behavioural channel with the nodes and parameters of the transistor circuit.
+* A behavioural channel with the nodes and sources of the transistor circuit.
 * It lets the trim bench run until that circuit takes its place.
 
-.param s0=1 s1=1 s2=1 s3=1 s4=1 s5=1 s6=1 s7=1
-.param t0=0 t1=0 t2=0 t3=0 t4=0 t5=0 t6=0 t7=1
-.param sensor_temp=0
 .param offset=1m mismatch=-10m drift=2m supply_shift=100u
 .param trim_low=-50m trim_high=54m
 
@@ -12,23 +9,26 @@ vsupply vdd 0 {vdd}
 vreference vrefd 0 {vdd/2}
 vclock clk 0 pulse(0 {vdd} 0 10n 10n 2.49u 5u)
 
+* sensor temperature
+vtemperature temperature 0 0
+
 * code bits
-vstim0 stim0 0 {vdd*s0}
-vstim1 stim1 0 {vdd*s1}
-vstim2 stim2 0 {vdd*s2}
-vstim3 stim3 0 {vdd*s3}
-vstim4 stim4 0 {vdd*s4}
-vstim5 stim5 0 {vdd*s5}
-vstim6 stim6 0 {vdd*s6}
-vstim7 stim7 0 {vdd*s7}
-vtrim0 trim0 0 {vdd*t0}
-vtrim1 trim1 0 {vdd*t1}
-vtrim2 trim2 0 {vdd*t2}
-vtrim3 trim3 0 {vdd*t3}
-vtrim4 trim4 0 {vdd*t4}
-vtrim5 trim5 0 {vdd*t5}
-vtrim6 trim6 0 {vdd*t6}
-vtrim7 trim7 0 {vdd*t7}
+vstim0 stim0 0 {vdd}
+vstim1 stim1 0 {vdd}
+vstim2 stim2 0 {vdd}
+vstim3 stim3 0 {vdd}
+vstim4 stim4 0 {vdd}
+vstim5 stim5 0 {vdd}
+vstim6 stim6 0 {vdd}
+vstim7 stim7 0 {vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 0
+vtrim6 trim6 0 0
+vtrim7 trim7 0 {vdd}
 
 * stimulus dac, 2 uA a step
 bstimulus vdd top i = 2u*(u(v(stim0)-v(vdd)/2) + 2*u(v(stim1)-v(vdd)/2)
@@ -37,7 +37,7 @@ bstimulus vdd top i = 2u*(u(v(stim0)-v(vdd)/2) + 2*u(v(stim1)-v(vdd)/2)
 
 * quarter bridge
 rupper_sensor top sig 350
-rsensor sig 0 {350*(1+3.85e-3*sensor_temp)}
+bsensor sig 0 i = v(sig)/(350*(1+3.85e-3*v(temperature)))
 rupper_reference top mid 350
 rreference mid 0 {350*(1+mismatch)}
 

@@ -1,10 +1,27 @@
-* The trim circuit's parameters, with an output that has no value.
-
-.param s0=1 s1=1 s2=1 s3=1 s4=1 s5=1 s6=1 s7=1
-.param t0=0 t1=0 t2=0 t3=0 t4=0 t5=0 t6=0 t7=1
-.param sensor_temp=0
+* The trim circuit's sources, with an output that has no value.
 
 vsupply vdd 0 {vdd}
 vreference vrefd 0 {vdd/2}
-bamplifier amp 0 v = v(vrefd) + sqrt(sensor_temp - 1)
+vtemperature temperature 0 0
+
+* code bits
+vstim0 stim0 0 {vdd}
+vstim1 stim1 0 {vdd}
+vstim2 stim2 0 {vdd}
+vstim3 stim3 0 {vdd}
+vstim4 stim4 0 {vdd}
+vstim5 stim5 0 {vdd}
+vstim6 stim6 0 {vdd}
+vstim7 stim7 0 {vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 0
+vtrim6 trim6 0 0
+vtrim7 trim7 0 {vdd}
+
+* output
+bamplifier amp 0 v = v(vrefd) + sqrt(v(temperature) - 1)
 rload amp 0 10k

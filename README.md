@@ -59,8 +59,8 @@ Every figure below comes from the schematic netlists, as ngspice simulated them 
 | dac | operating point of the stimulus DAC, mirror, bridge and decoders at each of the 256 STIM codes, with DNL and INL from `benches/linearity.tcl` |
 | vref | operating point of the trim DAC and decoders at each of the 256 TRIM codes |
 | trim | the production trim procedure in `trim/trim.tcl`, run by `trim/bench.tcl` against one ngspice process that keeps its mismatch draw |
-| top | the whole channel from power-down: the sensor at 96 C (+15 mV across the bridge) until 1.2 ms, then at 0 C (balanced) until 2.4 ms |
-| response | the whole channel: balanced, then the sensor at 96 C for its DC gain, then a 30 K swing at 2 kHz |
+| top | the whole channel from power-down: the sensor at 96 C (+15 mV across the bridge) until 1.2 ms, then at 0 C (balanced) until 2.2 ms |
+| response | the whole channel: balanced until 1.2 ms, then a 30 K swing at 2 kHz about 96 C, with the DC gain and the 2 kHz gain from the samples at the end of φ2 over one period |
 | current | the whole channel at STIM = 255, then in power-down |
 | stability | loop gain of every feedback loop by Middlebrook's injection, with the switches held in each phase |
 | rewake | the sequencer's cell transistors, woken, with EN dropped during the wake-up and raised again |
@@ -79,7 +79,7 @@ On a fresh machine these two commands do all the set-up, each building what it n
 | Command | What it does |
 |---|---|
 | `make top` | Builds the logic netlist, the bench clock and the ladder core layout, and runs the whole channel at the typical corner: wake-up from power-down with the sensor at 96 C (+15 mV across the bridge), then balanced. It prints the reading, the settling error 1 ms after wake-up and the gain. |
-| `make test` | Builds what the tests need and runs the unit tests of the trim procedure, its bench driver, the logic netlist generator, the linearity measure and the bench clock, and the Icarus bench of the logic. |
+| `make test` | Builds what the tests need and runs the unit tests of the trim procedure, its bench driver, the logic netlist generator, the linearity and response measures and the bench clock, and the Icarus bench of the logic. |
 
 Other targets serve the design work:
 
