@@ -178,9 +178,13 @@ The untrimmed gain stayed within 19.94 to 19.96 at the crossings, within
 0.3 % of 20. The settling error 1 ms after wake-up
 was largest at ss_cold_high_supply, 0.64 % against 0.06 to 0.28 % at the other
 crossings, so some node wakes more slowly there. The cause was not looked
-for. The response bench takes its balanced reading 0.5 ms after wake-up, and
-at that corner the reading was still 1.4 mV from the one that the top bench
-takes at 2.4 ms, which puts about 0.04 dB into its drop_db of 3.23 dB.
+for at that corner. At tt, most of the settling error probably comes from a
+step of the output after READY, which the document Design failures describes
+under Output step when the wake-up counter stops. The response bench of that run took its
+balanced reading 0.5 ms after wake-up, and at that corner the reading was
+still 1.4 mV from the one that the top bench then took at 2.4 ms, which put
+about 0.04 dB into its drop_db of 3.23 dB. The response bench now takes its
+balanced reading after READY.
 
 The trim bench chose STIM 203 to 242 for the same target of 150 uV/K at the
 bridge, since the excitation follows the resistors. At ss_cold_passives_low

@@ -7,7 +7,8 @@ plan was changed before the first circuit. Two more cases came from a second
 reading of the plan and the specification. The last column names the run or
 test that now covers each finding and what it showed. The figures come from the
 schematic netlists, in the sign-off run of ``.ci/run`` on a clean clone of
-commit 8eac043.
+commit 8eac043, before the circuit changes of the findings further down. Those
+findings name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +109,72 @@ commit 8eac043.
        again.
      - The trim procedure's tests run against a plant that keeps its old
        reading until it is woken, and end at the right code. The test passes.
+
+Findings from the first circuit
+-------------------------------
+
+A reading of the first circuit's netlists, benches and run logs found four
+more faults, each shown by a run before it was mended. The figures in the last
+column come from the sign-off run of ``.ci/run`` on a clean clone of commit
+14fa4c5, on the schematic netlists with the ladder core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 25 33
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+   * - 11
+     - The trimmed reading followed the supply by about 390 uV/V at the
+       bridge, so the offset used 178 uV of its 250 uV at ss_cold without
+       mismatch. The autozero switch's NMOS gate falls from VDD, and the half
+       channel that it leaves on the 100 fF Cf grows with VDD.
+     - serious
+     - A half-width dummy beside each half of the autozero switch, driven by
+       the opposite phase, takes that charge back. A deck that moved each
+       group of devices to its own supply showed the cause, and the residual
+       across 1.62 to 1.98 V fell from 119 to 4 uV at the bridge.
+     - Bench trim reads the trimmed offset at -40 and 125 C by 1.62 and
+       1.98 V. Over the 20 seeds at tt the trimmed offset stayed within 86.5 uV,
+       and without mismatch it was 13.6 uV at tt, 22.0 uV at ss_cold and
+       34.0 uV at ff_hot.
+   * - 12
+     - Every bridge bench held plain 350 ohm resistors, so no bench stated its
+       imbalance as the sensor's temperature, and the trim procedure's known
+       step was a bare fraction.
+     - minor
+     - One bench model of the sensor, 350 ohm at 0 C with 3.85e-3 /K at a
+       temperature of its own, beside a matched external leg with a stated
+       coefficient of 0 /K, held by every bridge bench. The procedure's known
+       step is 10 K.
+     - Benches dac, trim, top, response, current and stability hold
+       ``benches/sensor.sp``. At tt the bridge gave 171.6 uV/K at STIM 255,
+       and the channel 2.93 mV/K at OUT at the chosen STIM 223.
+   * - 13
+     - The untrimmed gain read 19.863 at tt, 0.7 % low. The phase-2 loop
+       crossed at 370 kHz and left 0.3 % unsettled, the op-amp's 79 dB cost
+       0.33 %, and the top bench read its balanced output while the filter
+       still held 0.36 mV of the 300 mV step.
+     - serious
+     - The amplifier has an op-amp of its own with a cascoded load and a
+       shorter driver, 82 dB with the phase-2 crossing near 620 kHz. The
+       top bench holds the balanced bridge for 1 ms, which leaves about
+       0.06 mV of the filter's tail.
+     - Bench top at every corner. The gain read 19.959 at tt, 19.968 at ss_cold and
+       19.962 at ff_hot, within 0.21 % of 20.
+   * - 14
+     - With EN dropped from 301.2 to 321.2 us and raised again, READY rose
+       0.929 ms after the second rise at tt instead of 0.949 ms. ngspice lost
+       the end of some edges of the repeating clock source and stepped across
+       the flops' switching in one step, so the counter raced. The benches
+       passed only because a first wake happened to count right.
+     - serious
+     - The benches' clock is one PWL source that lists every edge, with
+       0.1 ns edges. With 5 ns edges the counter still raced.
+     - Bench rewake wakes the sequencer's cell transistors, drops EN at
+       301.2 us and wakes them again, at every corner. READY rose at
+       clock edge 190, 0.949 ms after the second rise, at every corner,
+       with no wrong step of the sequence.

@@ -515,3 +515,25 @@ the amplifier's margins in the table above.
      - 19.969
      - 19.956
      - 0.259
+
+Output step when the wake-up counter stops
+------------------------------------------
+
+The first version of the shortened response bench read the balanced output
+0.5 ms after wake-up and the swing after READY, and its DC gain came out at
+19.988 at tt against 19.935 from bench top. A deck of the whole channel at tt,
+balanced throughout, printed OUT - VREFD at the end of phase 2 every 100 us.
+It stayed between -2.74 and -2.86 mV from 0.4 to 1.0 ms, READY rose at
+0.96 ms, and the output then moved to -2.37 mV at 1.2 ms and -2.31 mV at
+1.4 ms, a step of about 0.4 mV filtered by the biquad. AMP moved by only 5 uV
+over the same time, so the step arises in the filter. The counter of the
+sequencer stops at READY. The same deck with the clock source's 1 kohm
+replaced by 1 mohm kept the step, so it does not come through the loading of
+the clock pin. A run of the deck at reltol 1e-4 was stopped before it ended,
+and the cause is not found yet.
+
+The benches now compare readings taken on the same side of READY. Bench
+response takes its balanced reading after READY, from 1.155 to 1.2 ms, and
+bench top takes both of its gain readings after READY as before. The step is
+about 0.13 % of the top bench's 300 mV step, so it probably makes up most of the
+settling error that bench top reads 40 us after READY.

@@ -20,29 +20,29 @@ The stimulus DAC's ladder core, dac_core, is also drawn. `layout/dac_core.tcl` d
 
 ## Results
 
-Every figure below comes from the schematic netlists, as ngspice simulated them in the `signoff run` of `.ci/run` on a clean clone of commit 8eac043. That run predates the drawn ladder core. Rows with samples hold 20 mismatch seeds at each of their corners. The model, logic and flow rows are not built yet and stand in `signoff/pending`.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 14fa4c5, as ngspice simulated the netlists. The benches dac, vref, trim, top and response hold the ladder core as extracted from its layout, with wire capacitance only, and every other block as its schematic. So the rows of DNL, INL, excitation, settling, gain, response, offset, trim range and VREF step come from the extracted core, although signoff's status column calls every such run "on the schematic". Rows with samples hold 20 mismatch seeds at each of their corners. The model, logic and flow rows are not built yet and stand in `signoff/pending`. The last two rows are the project's own, for the wake-up with EN dropped.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Stimulus DAC DNL, worst code | at most 1 | 0.28237 | LSB | ss_cold sample 15 | 0.026492 | 0.28237 | met on the schematic |
-| Stimulus DAC INL, worst code, endpoint line | at most 1 | 0.64731 | LSB | ss_cold sample 6 | 0.12953 | 0.64731 | met on the schematic |
-| Stimulus DAC DNL, stretch | at most 0.5 | 0.28237 | LSB | ss_cold sample 15 | 0.026492 | 0.28237 | met on the schematic (stretch) |
-| Excitation at code 255, reported | no limit | 510.21 | uA | tt | 464.6 | 559.54 | measured on the schematic (stretch) |
-| Output error 1 ms after wake-up, share of the final step | at most 1 | 0.33644 | % | ff_hot | 0.12872 | 0.33644 | met on the schematic |
-| Untrimmed bridge-to-output gain at typical | at least 19.8, at most 20.2 | 19.863 | V/V | tt | 19.863 | 19.863 | met on the schematic |
-| Untrimmed bridge-to-output gain at every corner | at least 19.4, at most 20.6 | 19.863 | V/V | tt | 19.863 | 19.889 | met on the schematic |
-| Response at 2 kHz below the DC gain | at least 2.5, at most 3.5 | 3.1484 | dB | ff_hot | 3.1181 | 3.1484 | met on the schematic |
-| Bridge-referred offset after trim at 27 C and 1.8 V, worst over -40 to 125 C and 1.62 to 1.98 V | at most 250 | 163.34 | uV | tt sample 2 | 70.698 | 163.34 | met on the schematic |
-| Bridge-referred offset after trim, process corners without mismatch | at most 250 | 178.22 | uV | ss_cold | 122.9 | 178.22 | met on the schematic |
-| Bridge-referred offset after trim, stretch | at most 100 | 163.34 | uV | tt sample 2 | 70.698 | 163.34 | missed on the schematic (stretch) |
-| Bridge-referred offset before trim, reported | no limit | -378.2 | uV | tt sample 1 | -692.51 | 1029.9 | measured on the schematic (stretch) |
-| Trim range referred to the bridge, smaller of the two directions | at least 10 | 12.271 | mV | ss_cold | 12.271 | 12.294 | met on the schematic |
-| Smallest VREF step between adjacent trim codes | at least 0 | 319.18 | uV | ff_hot sample 18 | 319.18 | 367.46 | met on the schematic |
-| Active current excluding the excitation, STIM = 255 | at most 500 | 306.42 | uA | tt | 306.42 | 306.42 | met on the schematic |
-| Power-down current, EN low | at most 1 | 0.054897 | uA | tt | 0.054897 | 0.054897 | met on the schematic |
-| Phase margin of the stimulus DAC servo, worst code | at least 45 | 83.28 | deg | ff_hot | 83.28 | 89.295 | met on the schematic |
-| Phase margin of the trim DAC loop, worst code | at least 60 | 80.085 | deg | ff_hot | 80.085 | 87.173 | met on the schematic |
-| Phase margin of the CDS amplifier, worse of its two phases | at least 60 | 67.71 | deg | ss_cold | 67.71 | 74.217 | met on the schematic |
+| Stimulus DAC DNL, worst code | at most 1 | 0.32573 | LSB | ss_cold sample 5 | 0.034653 | 0.32573 | met on the schematic |
+| Stimulus DAC INL, worst code, endpoint line | at most 1 | 0.42245 | LSB | ss_cold sample 5 | 0.03471 | 0.42245 | met on the schematic |
+| Stimulus DAC DNL, stretch | at most 0.5 | 0.32573 | LSB | ss_cold sample 5 | 0.034653 | 0.32573 | met on the schematic (stretch) |
+| Excitation at code 255, reported | no limit | 510.21 | uA | tt | 464.6 | 559.51 | measured on the schematic (stretch) |
+| Output error 1 ms after wake-up, share of the final step | at most 1 | 0.35759 | % | ff_hot | 0.14881 | 0.35759 | met on the schematic |
+| Untrimmed bridge-to-output gain at typical | at least 19.8, at most 20.2 | 19.959 | V/V | tt | 19.959 | 19.959 | met on the schematic |
+| Untrimmed bridge-to-output gain at every corner | at least 19.4, at most 20.6 | 19.959 | V/V | tt | 19.959 | 19.968 | met on the schematic |
+| Response at 2 kHz below the DC gain | at least 2.5, at most 3.5 | 3.2215 | dB | tt | 3.2135 | 3.2215 | met on the schematic |
+| Bridge-referred offset after trim at 27 C and 1.8 V, worst over -40 to 125 C and 1.62 to 1.98 V | at most 250 | 86.54 | uV | tt sample 12 | 10.778 | 86.54 | met on the schematic |
+| Bridge-referred offset after trim, process corners without mismatch | at most 250 | 34.045 | uV | ff_hot | 13.642 | 34.045 | met on the schematic |
+| Bridge-referred offset after trim, stretch | at most 100 | 86.54 | uV | tt sample 12 | 10.778 | 86.54 | met on the schematic (stretch) |
+| Bridge-referred offset before trim, reported | no limit | 60.819 | uV | tt sample 1 | -962.2 | 773.37 | measured on the schematic (stretch) |
+| Trim range referred to the bridge, smaller of the two directions | at least 10 | 12.336 | mV | ff_hot | 12.336 | 12.362 | met on the schematic |
+| Smallest VREF step between adjacent trim codes | at least 0 | 307.48 | uV | tt sample 16 | 307.48 | 369.2 | met on the schematic |
+| Active current excluding the excitation, STIM = 255 | at most 500 | 311.49 | uA | tt | 311.49 | 311.49 | met on the schematic |
+| Power-down current, EN low | at most 1 | 0.059239 | uA | tt | 0.059239 | 0.059239 | met on the schematic |
+| Phase margin of the stimulus DAC servo, worst code | at least 45 | 83.379 | deg | ff_hot | 83.379 | 89.419 | met on the schematic |
+| Phase margin of the trim DAC loop, worst code | at least 60 | 79.069 | deg | ff_hot | 79.069 | 86.281 | met on the schematic |
+| Phase margin of the CDS amplifier, worse of its two phases | at least 60 | 70.761 | deg | ff_hot | 70.761 | 76.445 | met on the schematic |
 | Phase margin of the biquad op-amps, worst op-amp and phase | at least 60 | 70.344 | deg | ff_hot | 70.344 | 84.103 | met on the schematic |
 | Model channel gain against the transistors | at most 2 |  | % |  |  |  | not measured |
 | Model channel gain from block parameters at the corner | at least 19.4, at most 20.6 |  | V/V |  |  |  | not measured |
@@ -51,6 +51,16 @@ Every figure below comes from the schematic netlists, as ngspice simulated them 
 | Routing and DRC violations of the logic block | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Clock edge of READY after EN is dropped during the wake-up and raised again | at least 190, at most 190 | 190 |  | tt | 190 | 190 | met on the schematic |
+| Wrong steps of the sequence in the first and the second wake, and outputs left high while EN is low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+
+The drawn ladder core has its own configuration, and in the same run it met its row on the extracted layout with zero DRC errors and an LVS match.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Ladder core INL at IOUT, worst code, endpoint line, extracted | at most 1 | 0.090951 | LSB | ss_cold sample 2 | 0.022047 | 0.090951 | met |
+
+At the typical corner without mismatch, the trim procedure chose STIM 223 for its target of 150 uV/K at the bridge. The channel then gives 2.93 mV/K at OUT, and the bridge gave 171.6 uV/K at STIM 255. At ss_cold and ff_hot it chose STIM 230 and 209, for 2.90 and 2.98 mV/K.
 
 ## Benches
 
@@ -91,7 +101,7 @@ Other targets serve the design work:
 | `make crossings` | runs each block's shortest bench once at the four crossed corners of `crossings/durtrim.toml`, outside CI, and gathers the figures in `build/crossings/table.md` |
 | `make logic-spice-sim` | runs the logic's own checks on its transistor netlist in ngspice, about four minutes |
 
-`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. @CITIME@
+`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. On a clean clone of commit 14fa4c5 it took 2351 s, 39.2 minutes, on this machine's 8 cores.
 
 ## Pins
 
