@@ -161,8 +161,8 @@ column come from the sign-off run of ``.ci/run`` on a clean clone of commit
      - serious
      - The amplifier has an op-amp of its own with a cascoded load and a
        shorter driver, 82 dB with the phase-2 crossing near 620 kHz. The
-       top bench holds the balanced bridge for 1 ms, which leaves about
-       0.06 mV of the filter's tail.
+       top bench holds the balanced bridge for 1 ms, after which the
+       filter's time constant of 112 us leaves about 0.06 mV of its tail.
      - Bench top at every corner. The gain read 19.959 at tt, 19.968 at ss_cold and
        19.962 at ff_hot, within 0.21 % of 20.
    * - 14

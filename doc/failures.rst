@@ -92,7 +92,8 @@ cause lies in the mirror. A deck of one mirror unit alone, its gate held at
 0.47 V, its W = 100 um cascode biased by the 1/2 lvt diode at 5 uA and its
 drain into 10 kohm, fails plain Newton at ss_cold with mismatch sample 8, and
 converges at once with the cascode gate held by a source or a cascode of
-W = 10 um. The mirror is right as drawn, so the benches keep gmin stepping.
+W = 10 um. The mirror works as designed in every bench, so it stays as it is
+and the benches keep gmin stepping.
 
 Source stepping needs about a third of the iterations, and bench dac used it
 for a while. In one sign-off run it failed at 39 of the 256 codes of ss_cold
@@ -372,6 +373,13 @@ bench trim at tt read the sensitivity at 171.6 uV/K and chose STIM 223, and
 over 20 seeds the trimmed offset stayed within 79.3 uV. Those 21 runs of the
 bench took 3.4 minutes of one core each on average.
 
+The bench later set its codes and the sensor by altering sources, with a reset
+only when the supply changes, and started every operating point with gmin
+stepping. At tt without mismatch it read the same codes and offsets as
+before. In the clean-clone run of 14fa4c5 the worst of the 20 seeds was
+86.5 uV, at sample 12, which chose STIM 224. The readings of the earlier run
+were not kept, so the step from 79.3 uV is not traced to one reading.
+
 Amplifier gain short of 20
 --------------------------
 
@@ -521,11 +529,13 @@ Output step when the wake-up counter stops
 
 The first version of the shortened response bench read the balanced output
 0.5 ms after wake-up and the swing after READY, and its DC gain came out at
-19.988 at tt against 19.935 from bench top. A deck of the whole channel at tt,
-balanced throughout, printed OUT - VREFD at the end of phase 2 every 100 us.
-It stayed between -2.74 and -2.86 mV from 0.4 to 1.0 ms, READY rose at
-0.96 ms, and the output then moved to -2.37 mV at 1.2 ms and -2.31 mV at
-1.4 ms, a step of about 0.4 mV filtered by the biquad. AMP moved by only 5 uV
+19.988 at tt against the 19.935 that bench top had read in the runs of the
+gain note above. A deck of the whole channel at tt on the response bench's
+netlists, balanced throughout, printed OUT - VREFD at the end of phase 2 every
+100 us. It stayed between -2.74 and -2.86 mV from 0.4 to 0.9 ms and was
+-2.70 mV at 1.0 ms. READY rose at 0.96 ms, and the output then moved to
+-2.37 mV at 1.2 ms and -2.31 mV at 1.4 ms, a step of about 0.4 mV filtered by
+the biquad. AMP moved by only 5 uV
 over the same time, so the step arises in the filter. The counter of the
 sequencer stops at READY. The same deck with the clock source's 1 kohm
 replaced by 1 mohm kept the step, so it does not come through the loading of
@@ -533,7 +543,9 @@ the clock pin. A run of the deck at reltol 1e-4 was stopped before it ended,
 and the cause is not found yet.
 
 The benches now compare readings taken on the same side of READY. Bench
-response takes its balanced reading after READY, from 1.155 to 1.2 ms, and
-bench top takes both of its gain readings after READY as before. The step is
+response takes its balanced reading after READY, from 1.155 to 1.2 ms, where
+about 0.06 mV of the step is still to come, and bench top takes both of its
+gain readings after READY as before. In the clean-clone run of 14fa4c5 the two
+benches read a DC gain of 19.956 and a gain of 19.959 at tt. The step is
 about 0.13 % of the top bench's 300 mV step, so it probably makes up most of the
 settling error that bench top reads 40 us after READY.

@@ -200,7 +200,7 @@ proc channel::condition {temp vdd} {
 }
 
 # Alter the code and sensor sources rather than parameters, since a parameter takes effect only
-# after a reset, which parses the whole netlist again and costs a second. Only a new supply
+# after a reset, which parses the whole netlist again and took 0.8 s a reading. Only a new supply
 # needs one.
 proc channel::apply {} {
     variable pending
