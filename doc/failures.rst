@@ -104,9 +104,9 @@ stepping again, which reached every code of that sample. The linearity measure
 refuses a log in which ngspice started a transient operating point.
 
 The DAC benches first held the whole logic block for its decoders, and its
-flops made each operating point take about a second. The generator now also
-writes the decoders' own gates as the subcircuit durtrim_decoders, which the
-DAC, trim and stability benches hold.
+flops made each operating point take about a second. The decoders are now the
+module durtrim_decoders, which synthesis keeps whole as a subcircuit, and the
+DAC, trim and stability benches hold it.
 
 Stimulus servo near oscillation at code 32
 ------------------------------------------

@@ -1,7 +1,8 @@
-LOGIC_RTL := rtl/durtrim_logic.sv
+LOGIC_RTL := rtl/durtrim_decoders.sv rtl/durtrim_logic.sv
 LOGIC_BUILD := build/logic
 LOGIC_NETLIST := $(LOGIC_BUILD)/durtrim_logic.v
 LOGIC_SPICE := $(LOGIC_BUILD)/durtrim_logic.spice
+LOGIC_CELL_PORTS := $(LOGIC_BUILD)/cell_ports.v
 LOGIC_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -13,14 +14,19 @@ logic: $(LOGIC_SPICE)
 # ABC writes its scratch files under TMPDIR.
 $(LOGIC_NETLIST): $(LOGIC_RTL) scripts/logic_synth.tcl $(LOGIC_LIBERTY)
 	@mkdir -p $(LOGIC_BUILD)
-	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/yosys.log -c scripts/logic_synth.tcl -- $(LOGIC_RTL) $@
+	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/yosys.log -c scripts/logic_synth.tcl -- $@ $(LOGIC_RTL)
 
-$(LOGIC_SPICE): $(LOGIC_NETLIST) scripts/logic_to_spice.tcl $(LOGIC_CELLS)
-	tclsh scripts/logic_to_spice.tcl -cells $(LOGIC_CELLS) -source $(LOGIC_RTL) -cone durtrim_decoders stim_therm,trim_therm $(LOGIC_NETLIST) $@
+# the kit's cells as blackboxes with the pins in the order of its SPICE
+$(LOGIC_CELL_PORTS): $(LOGIC_CELLS) scripts/cell_ports.tcl
+	@mkdir -p $(LOGIC_BUILD)
+	tclsh scripts/cell_ports.tcl $(LOGIC_CELLS) $@
 
-# generator test
+$(LOGIC_SPICE): $(LOGIC_NETLIST) $(LOGIC_CELL_PORTS) scripts/logic_spice.tcl
+	yosys -q -l $(LOGIC_BUILD)/spice.log -c scripts/logic_spice.tcl -- $(LOGIC_CELL_PORTS) $(LOGIC_NETLIST) $@
+
+# tests of the cell ports and of the SPICE writer
 logic-test:
-	tclsh tests/logic_to_spice.test
+	tclsh tests/logic_spice.test
 
 # Icarus bench on the RTL
 logic-rtl-sim:

@@ -22,14 +22,6 @@ module durtrim_logic (
     localparam logic [7:0] RUN_COUNT = 8'(RUN_EDGE - 3);
     localparam logic [7:0] READY_COUNT = 8'(READY_EDGE - 3);
 
-    // thermometer decoder
-    function automatic logic [6:0] thermometer(input logic [2:0] value);
-        logic [6:0] code;
-        for (int k = 0; k < 7; k++)
-            code[k] = value > 3'(k);
-        return code;
-    endfunction
-
     // The counter only counts up from zero and stops at ready, so the first count
     // with every set bit of a target is the target itself. Compare those bits alone
     // to keep the gates few.
@@ -38,8 +30,12 @@ module durtrim_logic (
     endfunction
 
     // decoders
-    assign stim_therm = thermometer(stim_msb);
-    assign trim_therm = thermometer(trim_msb);
+    durtrim_decoders decoders (
+        .stim_msb(stim_msb),
+        .trim_msb(trim_msb),
+        .stim_therm(stim_therm),
+        .trim_therm(trim_therm)
+    );
 
     // en synchroniser
     logic en_meta;

@@ -1,8 +1,8 @@
-if {$argc != 2} {
-    puts stderr "usage: yosys -c scripts/logic_synth.tcl -- RTL NETLIST"
+if {$argc < 2} {
+    puts stderr "usage: yosys -c scripts/logic_synth.tcl -- NETLIST RTL..."
     exit 1
 }
-lassign $argv rtl netlist
+set rtl [lassign $argv netlist]
 
 if {![info exists ::env(PDK_ROOT)]} {
     puts stderr "logic_synth: PDK_ROOT is not set"
@@ -19,7 +19,15 @@ foreach pattern {*lpflow* *probe* *dlygate* *dlymetal* *clkdlybuf*} {
 
 # elaborate
 yosys read_liberty -lib $liberty
-yosys read_slang $rtl --top durtrim_logic
+yosys read_slang {*}$rtl --top durtrim_logic --keep-hierarchy
+
+# The DAC, trim and stability benches hold the decoders alone, so they stay a
+# module of their own. read_slang names a kept module after its instance, so
+# give it back its own name.
+set instance_module {durtrim_decoders$durtrim_logic.decoders}
+yosys rename $instance_module durtrim_decoders
+yosys chtype -set durtrim_decoders t:$instance_module
+yosys setattr -mod -set keep_hierarchy 1 durtrim_decoders
 yosys hierarchy -check -top durtrim_logic
 
 # generic synthesis
@@ -45,5 +53,5 @@ yosys opt_clean -purge
 
 # report and write
 yosys check -assert
-yosys tee -o [file rootname $netlist].stat stat -liberty $liberty
+yosys tee -o [file rootname $netlist].stat stat -top durtrim_logic -liberty $liberty
 yosys write_verilog -noattr -noexpr -nodec $netlist

@@ -1,0 +1,5 @@
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+.ends
+
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+X0 Y A a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u

@@ -1,8 +1,0 @@
-module tiny(a, y);
-  input a;
-  output y;
-  sky130_fd_sc_hd__inv_8 _1_ (
-    .A(a),
-    .Y(y)
-  );
-endmodule

@@ -1,8 +1,0 @@
-module tiny(a, y);
-  input a;
-  output y;
-  sky130_fd_sc_hd__inv_1 _1_ (
-    .A(a),
-    .Z(y)
-  );
-endmodule

@@ -14,7 +14,7 @@ durtrim is a duty-cycled resistive temperature-sensor channel, a hard macro on S
  IREF ─► bias        CLK ─► clockgen (φ1, φ2)        EN ─► logic ─► READY
 ```
 
-The circuits are hand-written SPICE in `spice/`, one block a file. The logic is one SystemVerilog module in `rtl/`, synthesised to sky130_fd_sc_hd cells and turned into a SPICE subcircuit of the kit's cell transistors, which every bench that needs it simulates. The design and its budgets follow the durtrim architecture. The review of that plan is in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures.rst`.
+The circuits are hand-written SPICE in `spice/`, one block a file. The logic is the SystemVerilog module durtrim_logic in `rtl/`, which holds the wake-up sequencer and instantiates the module durtrim_decoders for the two thermometer decoders. Yosys synthesises both to sky130_fd_sc_hd cells, keeps the decoders as a module of their own, and writes them with its `write_spice` as two SPICE subcircuits of the kit's cell transistors. Every bench that needs the logic simulates durtrim_logic, and the DAC, trim and stability benches hold durtrim_decoders alone. `scripts/cell_ports.tcl` gives Yosys each cell's pins in the order of the kit's SPICE library, and `scripts/logic_spice.tcl` ties the cells' supply pins to the subcircuits' vdd and vss. The design and its budgets follow the durtrim architecture. The review of that plan is in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures.rst`.
 
 The stimulus DAC's ladder core, dac_core, is also drawn. `layout/dac_core.tcl` draws it in Magic from the kit's device generators, its own configuration `signoff/dac_core.toml` judges its DRC, LVS and INL on the extracted layout, and the channel benches simulate its extracted netlist. Its floorplan and sign-off figures are in the document Ladder core layout.
 
@@ -89,7 +89,7 @@ On a fresh machine these two commands do all the set-up, each building what it n
 | Command | What it does |
 |---|---|
 | `make top` | Builds the logic netlist, the bench clock and the ladder core layout, and runs the whole channel at the typical corner: wake-up from power-down with the sensor at 96 C (+15 mV across the bridge), then balanced. It prints the reading, the settling error 1 ms after wake-up and the gain. |
-| `make test` | Builds what the tests need and runs the unit tests of the trim procedure, its bench driver, the logic netlist generator, the linearity and response measures and the bench clock, and the Icarus bench of the logic. |
+| `make test` | Builds what the tests need and runs the unit tests of the trim procedure, its bench driver, the logic's SPICE writing, the linearity and response measures and the bench clock, and the Icarus bench of the logic. |
 
 Other targets serve the design work:
 
