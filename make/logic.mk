@@ -6,8 +6,10 @@ LOGIC_CELL_PORTS := $(LOGIC_BUILD)/cell_ports.v
 LOGIC_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LOGIC_CHANNEL_MODEL := model/durtrim_model.sv
+LOGIC_BENCH_DIR = $(or $(SIGNOFF_DIR),build/logic-bench)
 
-.PHONY: logic logic-test logic-rtl-sim logic-gate-sim logic-spice-sim
+.PHONY: logic logic-test logic-rtl-sim logic-gate-sim logic-spice-sim logic-bench
 
 logic: $(LOGIC_SPICE)
 
@@ -44,3 +46,12 @@ logic-gate-sim: $(LOGIC_NETLIST)
 logic-spice-sim: $(LOGIC_SPICE) $(BENCH_CLOCK)
 	ngspice -b -o $(LOGIC_BUILD)/logic_spice.log tests/logic_spice.sp; \
 		status=$$?; grep -E '^(check|result)' $(LOGIC_BUILD)/logic_spice.log; exit $$status
+
+# Sign-off bench on the channel model. Standard output holds its two figures alone,
+# so the compiler's messages go to a log that is shown only when it fails.
+logic-bench:
+	@mkdir -p $(LOGIC_BENCH_DIR)
+	@iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_BENCH_DIR)/logic_bench.vvp \
+		tests/logic_bench.sv $(LOGIC_CHANNEL_MODEL) $(LOGIC_RTL) 2> $(LOGIC_BENCH_DIR)/iverilog.log \
+		|| { cat $(LOGIC_BENCH_DIR)/iverilog.log >&2; exit 1; }
+	@vvp -n $(LOGIC_BENCH_DIR)/logic_bench.vvp
