@@ -9,14 +9,17 @@ include make/benches.mk
 include make/layout.mk
 include make/crossings.mk
 include make/flow.mk
+include make/noise.mk
+include make/records.mk
 
-# unit tests of the trim procedure, its bench driver, the logic's SPICE writing, the flow's report reader, the model bench's measures, the linearity and response measures and the bench clock
+# unit tests of the trim procedure, its bench driver, the logic's SPICE writing, the flow's report reader, the model bench's measures, the noise estimate, the linearity and response measures and the bench clock
 test: logic bench-clock
 	tclsh tests/trim.test
 	tclsh tests/trim_bench.test
 	tclsh tests/logic_spice.test
 	tclsh tests/flow.test
 	tclsh tests/model.test
+	tclsh tests/noise.test
 	tclsh tests/linearity.test
 	tclsh tests/clock.test
 	tclsh tests/response.test

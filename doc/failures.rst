@@ -549,3 +549,22 @@ gain readings after READY as before. In the clean-clone run of 14fa4c5 the two
 benches read a DC gain of 19.956 and a gain of 19.959 at tt. The step is
 about 0.13 % of the top bench's 300 mV step, so it probably makes up most of the
 settling error that bench top reads 40 us after READY.
+
+Model bench chain at 40 Newton iterations a step
+------------------------------------------------
+
+The first deck of the amplifier and filter for the model bench tied the bias
+block's unused outputs, the stimulus, trim and cascode branches, to VDD
+through 0 V sources, and raised EN at time zero. A 3 us run at ss_cold took
+11,239 iterations for 308 accepted steps, and 200 us did not end in 15
+minutes. The same blocks taken from the durtrim subcircuit, with those
+branches left open as the macro leaves them once the DACs are removed, ran
+30 us in 3.2 s at 3.5 iterations a step. The deck now leaves the branches open
+and raises EN from an operating point in power-down, and two copies run
+0.95 ms in about 4 minutes at tt. The cause inside the tied branches was not
+looked for further.
+
+A second slip in the same bench read AMP by averaging over the last 50 ns of
+phase 2. ngspice's steps there are longer than 50 ns, so the measure found no
+point in its window and failed. The bench now takes the value at the end of
+phase 2, as the top bench does.

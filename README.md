@@ -14,7 +14,7 @@ durtrim is a duty-cycled resistive temperature-sensor channel, a hard macro on S
  IREF ─► bias        CLK ─► clockgen (φ1, φ2)        EN ─► logic ─► READY
 ```
 
-The circuits are hand-written SPICE in `spice/`, one block a file. The logic is the SystemVerilog module durtrim_logic in `rtl/`, which holds the wake-up sequencer and instantiates the module durtrim_decoders for the two thermometer decoders. Yosys synthesises both to sky130_fd_sc_hd cells, keeps the decoders as a module of their own, and writes them with its `write_spice` as two SPICE subcircuits of the kit's cell transistors. Every bench that needs the logic simulates durtrim_logic, and the DAC, trim and stability benches hold durtrim_decoders alone. `scripts/cell_ports.tcl` gives Yosys each cell's pins in the order of the kit's SPICE library, and `scripts/logic_spice.tcl` ties the cells' supply pins to the subcircuits' vdd and vss. The design and its budgets follow the durtrim architecture. The review of that plan is in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures.rst`.
+The circuits are hand-written SPICE in `spice/`, one block a file. The logic is the SystemVerilog module durtrim_logic in `rtl/`, which holds the wake-up sequencer and instantiates the module durtrim_decoders for the two thermometer decoders. Yosys synthesises both to sky130_fd_sc_hd cells, keeps the decoders as a module of their own, and writes them with its `write_spice` as two SPICE subcircuits of the kit's cell transistors. Every bench that needs the logic simulates durtrim_logic, and the DAC, trim and stability benches hold durtrim_decoders alone. `scripts/cell_ports.tcl` gives Yosys each cell's pins in the order of the kit's SPICE library, and `scripts/logic_spice.tcl` ties the cells' supply pins to the subcircuits' vdd and vss. The timed real-number model of the whole channel is `model/durtrim_model.sv`, and the reference manual is `doc/datasheet.rst`. The design and its budgets follow the durtrim architecture. The review of that plan is in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures.rst`.
 
 The stimulus DAC's ladder core, dac_core, is also drawn. `layout/dac_core.tcl` draws it in Magic from the kit's device generators, its own configuration `signoff/dac_core.toml` judges its DRC, LVS and INL on the extracted layout, and the channel benches simulate its extracted netlist. Its floorplan and sign-off figures are in the document Ladder core layout.
 
@@ -74,6 +74,9 @@ At the typical corner without mismatch, the trim procedure chose STIM 223 for it
 | current | the whole channel at STIM = 255, then in power-down |
 | stability | loop gain of every feedback loop by Middlebrook's injection, with the switches held in each phase |
 | rewake | the sequencer's cell transistors, woken, with EN dropped during the wake-up and raised again |
+| model | block simulations at the corner that give the model's parameters (both DACs, the excitation's settling, three amplifier copies, the power-down macro, and the biquad's capacitor ratios), two transistor copies of the amplifier and filter driven 15 mV either way for the channel gain, and the model in Icarus on the top bench's stimulus, by `model/bench.tcl` |
+| logic | the self-checking bench `tests/logic_bench.sv` around the model in Icarus, with EN rising at 23 phases of the clock, dropped in every state of the sequence, both decoders at all eight codes, and the reset test, once with no corner |
+| flow | the logic through the kit's stock OpenROAD flow by `flow/run.tcl`, with the slack read at the slow and the fast Liberty corner, one at a time, with a 5 % derate, once with no corner |
 | core | operating point of the drawn ladder core alone at each of the 256 codes, with IOUT and DUMP held at 0.6 V (configuration `signoff/dac_core.toml`) |
 
 Every bridge bench holds the same sensor model, `benches/sensor.sp`. The sensor is 350 ohm at 0 C with a coefficient of 3.85e-3 /K, and its temperature is set by the bench apart from the die temperature. The matched external leg is 350 ohm with its coefficient taken as 0 /K, so the bridge balances with the sensor at 0 C whatever the die temperature.
@@ -82,14 +85,14 @@ The whole-channel benches and rewake drive CLK through 1 kohm with 0.1 ns edges 
 
 ## Setting up and running
 
-The project needs the machine's own tools: ngspice 45, Yosys with read_slang, Icarus Verilog, Tcl 8.6 with tcllib, and `signoff`, the sign-off command that judges every row of the specification. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, and each of them stands in `signoff/pending`. The kit must be at `$PDK_ROOT/sky130A`.
+The project needs the machine's own tools: ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, OpenROAD with the stock flow under `$FLOW_HOME`, Tcl 8.6 with tcllib, and `signoff`, the sign-off command that judges every row of the specification. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, and each of them stands in `signoff/pending`. The kit must be at `$PDK_ROOT/sky130A`.
 
 On a fresh machine these two commands do all the set-up, each building what it needs from source:
 
 | Command | What it does |
 |---|---|
 | `make top` | Builds the logic netlist, the bench clock and the ladder core layout, and runs the whole channel at the typical corner: wake-up from power-down with the sensor at 96 C (+15 mV across the bridge), then balanced. It prints the reading, the settling error 1 ms after wake-up and the gain. |
-| `make test` | Builds what the tests need and runs the unit tests of the trim procedure, its bench driver, the logic's SPICE writing, the linearity and response measures and the bench clock, and the Icarus bench of the logic. |
+| `make test` | Builds what the tests need and runs the unit tests of the trim procedure, its bench driver, the logic's SPICE writing, the flow's report reader, the model bench's measures, the noise estimate, the linearity and response measures and the bench clock, and the Icarus bench of the logic. |
 
 Other targets serve the design work:
 
@@ -99,7 +102,14 @@ Other targets serve the design work:
 | `make layout` | draws the ladder core in Magic and writes `build/layout/dac_core.gds`, which both sign-off configurations read (`make all` builds it too) |
 | `make layout-png` | draws the picture of the ladder core layout in `doc/dac_core.png` from that GDS |
 | `make crossings` | runs each block's shortest bench once at the four crossed corners of `crossings/durtrim.toml`, outside CI, and gathers the figures in `build/crossings/table.md` |
+| `make flow` | takes the logic through the stock OpenROAD flow into `build/flow`, about two minutes |
+| `make logic-bench` | runs the logic bench around the model and prints its two figures |
+| `make noise` | estimates the output noise from the amplifier op-amp's .noise and the sampled kT/C charge, and writes `doc/records/noise.txt` |
 | `make logic-spice-sim` | runs the logic's own checks on its transistor netlist in ngspice, about four minutes |
+| `make record-trim` | reads the trim transfer over the 256 TRIM codes from the channel model at each corner's parameters and writes `doc/records/trim_CORNER.txt` |
+| `make record-temperature` | reads the model's output from -40 C to 125 C at each corner's chosen STIM and writes `doc/records/temperature_CORNER.txt` |
+| `make records` | does both, and first runs the `model` bench at each corner when its parameters are missing or stale, about five minutes each |
+| `make plots` | draws `doc/plots/dnl_inl.png` and `doc/plots/vref.png` from the `dac` and `vref` benches at tt, and `doc/plots/response.png` and `doc/plots/wake.png` from the model at tt, with matplotlib in a venv under `build/venv` |
 
 `.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. On a clean clone of commit 14fa4c5 it took 2351 s, 39.2 minutes, on this machine's 8 cores.
 
