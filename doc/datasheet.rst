@@ -310,7 +310,8 @@ drive and the clock generator's own current.
      - 15.4 uA
      - none
 
-The whole macro in the current bench drew 311.5 uA without the excitation at tt.
+Each op-amp's current holds the 5 uA of its bias branch, which the architecture books to the bias
+block. The whole macro in the current bench drew 311.5 uA without the excitation at tt.
 
 Drawn core
 ----------
@@ -329,6 +330,16 @@ integrated from 1 kHz to 100 MHz, adds the sampled kT/C charge of the summing no
 and weighs these independent samples by the biquad's difference equations. At 27 C and 1.8 V the
 estimate is about 1.8 mV rms on each AMP sample and 263 uV rms at OUT, or 13 uV rms referred to the
 bridge. The filter op-amps' noise and the switches' own noise are left out.
+
+Logic
+-----
+
+The sequencer and the two decoders take 50 sky130_fd_sc_hd cells, 560.5 um2, of which 14 are the
+decoders. The logic bench, ``tests/logic_bench.sv``, checks them around the model with EN rising at
+23 phases of the clock, EN dropped in every state of the sequence, READY's edge and both decoders at
+all eight codes through the model's excitation and VTRIM. The stock OpenROAD flow routes the block on
+a 60 um square with no violation. Its setup slack is set by the 10 ns bound on EN's release, since
+paths within the clock have about 3000 ns to spare.
 
 Model
 -----
@@ -363,13 +374,83 @@ transistor copies of the amplifier and filter, driven 15 mV either way.
 Records from the model
 ----------------------
 
-Records too long for sign-off use the model with the parameters of each corner. They are kept in
-``doc/records`` with the command that made them.
+Records too long for sign-off use the model with the parameters that the model bench made at each
+corner. ``make records`` writes them to ``doc/records``, each file naming the command, the parameter
+file and the corner on its first line.
+
+The trim transfer covers all 256 TRIM codes. The model's trim DAC is a straight line through its end
+codes, so its step is one figure per corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step of VTRIM
+     - Step at the bridge
+     - Range at the bridge
+   * - tt, 1.8 V, 27 C
+     - 403.7 uV
+     - 100.9 uV
+     - -13.02 to +12.71 mV
+   * - ss_cold, 1.62 V, -40 C
+     - 404.4 uV
+     - 101.1 uV
+     - -13.02 to +12.75 mV
+   * - ff_hot, 1.98 V, 125 C
+     - 402.2 uV
+     - 100.5 uV
+     - -13.00 to +12.62 mV
+
+The transistor trim DAC at tt, in the vref bench, steps between 370.5 and 447 uV, so the model's
+straight line stands about 2 mV off the bench at the end codes.
+
+The reading against sensor temperature covers -40 to 125 C in 5 K steps at each corner's chosen STIM
+and TRIM 128.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - STIM
+     - Slope of the endpoint line
+     - Largest deviation from it
+   * - tt
+     - 223
+     - 2.781 mV/K
+     - 17.5 mV, 6.3 K, at 40 C
+   * - ss_cold
+     - 230
+     - 2.755 mV/K
+     - 16.5 mV, 6.0 K, at 40 C
+   * - ff_hot
+     - 209
+     - 2.698 mV/K
+     - 17.9 mV, 6.6 K, at 40 C
+
+The deviation is the quarter bridge's own. The sensor's half carries less of the excitation as the
+sensor warms, so the reading bows below a straight line. The slope near 0 C is steeper than the
+endpoint line's, which is why the trim procedure, stepping about 0 C, reads 2.93 mV/K at tt.
 
 Figures
 -------
 
+DNL and INL of the stimulus DAC at tt without mismatch, from ``signoff sim`` of the dac bench with
+the extracted ladder core.
+
 .. image:: plots/dnl_inl.png
-.. image:: plots/wake.png
-.. image:: plots/response.png
+
+VTRIM against TRIM code at tt without mismatch, from the vref bench with the extracted ladder core.
+
 .. image:: plots/vref.png
+
+Wake-up of the model at tt on the top bench's stimulus, OUT at the end of each phase 2.
+
+.. image:: plots/wake.png
+
+Response of the biquad's difference equations at the tt parameters, against frequency. The model
+puts the -3 dB point at 1956 Hz and reads 3.20 dB down at 2 kHz, where the response bench on the
+transistors reads 3.22 dB.
+
+.. image:: plots/response.png
+
+``make plots`` draws all four from those runs.

@@ -20,7 +20,7 @@ The stimulus DAC's ladder core, dac_core, is also drawn. `layout/dac_core.tcl` d
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 14fa4c5, as ngspice simulated the netlists. The benches dac, vref, trim, top and response hold the ladder core as extracted from its layout, with wire capacitance only, and every other block as its schematic. So the rows of DNL, INL, excitation, settling, gain, response, offset, trim range and VREF step come from the extracted core, although signoff's status column calls every such run "on the schematic". Rows with samples hold 20 mismatch seeds at each of their corners. The model, logic and flow rows are not built yet and stand in `signoff/pending`. The last two rows are the project's own, for the wake-up with EN dropped.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 14fa4c5, as ngspice simulated the netlists. The benches dac, vref, trim, top and response hold the ladder core as extracted from its layout, with wire capacitance only, and every other block as its schematic. So the rows of DNL, INL, excitation, settling, gain, response, offset, trim range and VREF step come from the extracted core, although signoff's status column calls every such run "on the schematic". Rows with samples hold 20 mismatch seeds at each of their corners. The model, logic and flow rows come from `signoff sim` runs of those benches in this tree at each corner, one at a time, and the model's figures are the worst of its three corners. The last two rows are the project's own, for the wake-up with EN dropped.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,13 +44,13 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | Phase margin of the trim DAC loop, worst code | at least 60 | 79.069 | deg | ff_hot | 79.069 | 86.281 | met on the schematic |
 | Phase margin of the CDS amplifier, worse of its two phases | at least 60 | 70.761 | deg | ff_hot | 70.761 | 76.445 | met on the schematic |
 | Phase margin of the biquad op-amps, worst op-amp and phase | at least 60 | 70.344 | deg | ff_hot | 70.344 | 84.103 | met on the schematic |
-| Model channel gain against the transistors | at most 2 |  | % |  |  |  | not measured |
-| Model channel gain from block parameters at the corner | at least 19.4, at most 20.6 |  | V/V |  |  |  | not measured |
-| Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the logic block | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Model channel gain against the transistors | at most 2 | 0.0885 | % | ss_cold | 0.068 | 0.0885 | met on the model and the schematic |
+| Model channel gain from block parameters at the corner | at least 19.4, at most 20.6 | 19.940 | V/V | ff_hot | 19.940 | 19.962 | met on the model |
+| Failures of the self-checking logic bench | at most 0 | 0 |  | one run |  |  | met on the RTL and the model |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | one run |  |  | met on the RTL and the model |
+| Routing and DRC violations of the logic block | at most 0 | 0 |  | one flow run |  |  | met on the routed layout |
+| Worst setup slack, slow and fast corners, 5 percent derate | at least 0 | 9.239 | ns | slow |  |  | met on the routed layout |
+| Worst hold slack, slow and fast corners, 5 percent derate | at least 0 | 0.1267 | ns | fast |  |  | met on the routed layout |
 | Clock edge of READY after EN is dropped during the wake-up and raised again | at least 190, at most 190 | 190 |  | tt | 190 | 190 | met on the schematic |
 | Wrong steps of the sequence in the first and the second wake, and outputs left high while EN is low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
