@@ -111,7 +111,7 @@ Other targets serve the design work:
 | `make records` | does both, and first runs the `model` bench at each corner when its parameters are missing or stale, about five minutes each |
 | `make plots` | draws `doc/plots/dnl_inl.png` and `doc/plots/vref.png` from the `dac` and `vref` benches at tt, and `doc/plots/response.png` and `doc/plots/wake.png` from the model at tt, with matplotlib in a venv under `build/venv` |
 
-`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. On a clean clone of commit 14fa4c5 it took 2351 s, 39.2 minutes, on this machine's 8 cores.
+`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. `.ci/run` starts the configurations at once and prints each log when all have ended. On a clean clone of commit 14fa4c5, before the model, logic and flow benches, it took 2351 s, 39.2 minutes, on this machine's 8 cores. A clean-clone run of commit 137465d, with those benches, passed its build, its tests and the dac_core configuration, but its channel configuration had not ended after 90 minutes. In that run bench top took about 56 minutes at tt and read the same gain as before, 19.960, so each bench ran far slower than in the run of 14fa4c5, and the time of a whole run with the new benches is not known.
 
 ## Pins
 
