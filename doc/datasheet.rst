@@ -281,9 +281,9 @@ The stretch rows are met as well. DNL is within 0.5 LSB and the trimmed offset w
 Supply current
 --------------
 
-The model bench reads each block's current at its corner. The figures below are its run at tt in
-this tree, with STIM 255 and the blocks running. The amplifier and filter hold their phases' switch
-drive and the clock generator's own current.
+The model bench reads each block's current at its corner, each block on a supply of its own. The
+figures below come from its ``signoff sim`` run at tt that ``make records`` made in this tree, with
+STIM 255 and the blocks running, averaged over the last 50 us of the 0.95 ms chain run.
 
 .. list-table::
    :header-rows: 1
@@ -292,11 +292,14 @@ drive and the clock generator's own current.
      - Current
      - Budget
    * - amplifier, cds_amp
-     - 91.6 uA
+     - 91.2 uA
      - 80 uA
    * - filter, biquad
-     - 71.3 uA
+     - 70.6 uA
      - 60 uA
+   * - clock generator
+     - 0.1 uA
+     - 10 uA
    * - stimulus DAC without the excitation
      - 61.7 uA
      - 57 uA
@@ -311,7 +314,9 @@ drive and the clock generator's own current.
      - none
 
 Each op-amp's current holds the 5 uA of its bias branch, which the architecture books to the bias
-block. The whole macro in the current bench drew 311.5 uA without the excitation at tt.
+block. The DACs' budgets add the architecture's op-amp budget and the ladder core's 32 uA. The
+whole macro in the current bench drew 311.5 uA without the excitation at tt, in the clean-clone run
+of 14fa4c5.
 
 Drawn core
 ----------
