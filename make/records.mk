@@ -1,7 +1,7 @@
 RECORD_CORNERS := tt ss_cold ff_hot
 RECORD_BUILD := build/records
 RECORD_DOC := doc/records
-RECORD_MODEL := model/durtrim_model.sv $(LOGIC_RTL)
+RECORD_MODEL := model/durtrim_corner.sv model/durtrim_model.sv $(LOGIC_RTL)
 RECORD_BLOCKS := $(LOGIC_SPICE) $(BENCH_CLOCK) $(LAYOUT_GDS) $(wildcard spice/*.spice)
 PLOT_BUILD := build/plots
 PLOT_DOC := doc/plots

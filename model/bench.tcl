@@ -184,7 +184,8 @@ proc model::run_model {directory} {
     if {![file readable [file join $directory durtrim_parameters.svh]]} {
         error "no durtrim_parameters.svh in $directory"
     }
-    set sources [list [file join $root model top_bench.sv] [file join $root model durtrim_model.sv]]
+    set sources [list [file join $root model top_bench.sv] [file join $root model durtrim_corner.sv] \
+        [file join $root model durtrim_model.sv]]
     lappend sources {*}[lsort [glob [file join $root rtl *.sv]]]
     set program [file join $directory model.vvp]
     exec iverilog -g2012 -Wno-timescale -I $directory -o $program {*}$sources 2>@ stderr

@@ -2,8 +2,6 @@
 
 module model_top_bench;
 
-    `include "durtrim_parameters.svh"
-
     localparam realtime HALF_PERIOD = 2500.0;
     localparam real NOMINAL_OHM = 350.0;
     localparam real ALPHA = 3.85e-3;
@@ -25,23 +23,7 @@ module model_top_bench;
     real supply_current;
     logic ready;
 
-    durtrim_model #(
-        .STIM_ZERO(STIM_ZERO),
-        .STIM_FULLSCALE(STIM_FULLSCALE),
-        .STIM_SETTLE_NS(STIM_SETTLE_NS),
-        .BRIDGE_OHM(BRIDGE_OHM),
-        .TRIM_STEP(TRIM_STEP),
-        .TRIM_CENTRE(TRIM_CENTRE),
-        .CDS_GAIN(CDS_GAIN),
-        .CDS_TRIM_GAIN(CDS_TRIM_GAIN),
-        .CDS_OFFSET(CDS_OFFSET),
-        .FILTER_INPUT(FILTER_INPUT),
-        .FILTER_FEEDBACK(FILTER_FEEDBACK),
-        .FILTER_COUPLING(FILTER_COUPLING),
-        .FILTER_HOLD(FILTER_HOLD),
-        .ACTIVE_CURRENT(ACTIVE_CURRENT),
-        .POWERDOWN_CURRENT(POWERDOWN_CURRENT)
-    ) dut (.*);
+    durtrim_corner dut (.*);
 
     // clock rising at 0, as the transistor benches' clock
     initial begin
@@ -99,7 +81,7 @@ module model_top_bench;
         $display("gain %.9g", (out_final - out_balanced) / (bridge_final - bridge_balanced));
         $display("settle_pct %.6g", 100.0 * (out_wake - out_final) / (out_final - out_balanced));
         $display("ready_us %.6g", ready_time / 1000.0);
-        $display("active_ua %.6g", 1e6 * (supply_current - dut.excitation));
+        $display("active_ua %.6g", 1e6 * (supply_current - dut.model.excitation));
         $finish;
     end
 

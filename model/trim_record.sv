@@ -2,8 +2,6 @@
 
 module trim_record;
 
-    `include "durtrim_parameters.svh"
-
     localparam int CODES = 256;
 
     logic clk = 1'b0;
@@ -22,23 +20,13 @@ module trim_record;
     real supply_current;
     logic ready;
 
-    durtrim_model #(
-        .STIM_ZERO(STIM_ZERO),
-        .STIM_FULLSCALE(STIM_FULLSCALE),
-        .STIM_SETTLE_NS(STIM_SETTLE_NS),
-        .BRIDGE_OHM(BRIDGE_OHM),
-        .TRIM_STEP(TRIM_STEP),
-        .TRIM_CENTRE(TRIM_CENTRE),
-        .CDS_GAIN(CDS_GAIN),
-        .CDS_TRIM_GAIN(CDS_TRIM_GAIN),
-        .CDS_OFFSET(CDS_OFFSET),
-        .FILTER_INPUT(FILTER_INPUT),
-        .FILTER_FEEDBACK(FILTER_FEEDBACK),
-        .FILTER_COUPLING(FILTER_COUPLING),
-        .FILTER_HOLD(FILTER_HOLD),
-        .ACTIVE_CURRENT(ACTIVE_CURRENT),
-        .POWERDOWN_CURRENT(POWERDOWN_CURRENT)
-    ) dut (.*);
+    durtrim_corner dut (.*);
+
+    // VTRIM's weight at the bridge, from the corner's amplifier
+    real bridge_weight;
+
+    initial
+        bridge_weight = dut.model.CDS_TRIM_GAIN / dut.model.CDS_GAIN;
 
     real output_volts [CODES];
     real smallest_step;
@@ -68,13 +56,13 @@ module trim_record;
 
         $display("# Steps of VTRIM - VREFD run from %.2f uV to %.2f uV, which is %.3f uV to %.3f uV at the bridge.",
                  1e6 * smallest_step, 1e6 * largest_step,
-                 1e6 * CDS_TRIM_GAIN / CDS_GAIN * smallest_step, 1e6 * CDS_TRIM_GAIN / CDS_GAIN * largest_step);
+                 1e6 * bridge_weight * smallest_step, 1e6 * bridge_weight * largest_step);
         $display("# %4s %12s %12s %10s", "trim", "vtrim_mv", "bridge_uv", "step_uv");
         $display("%6d %12.4f %12.3f %10s", 0, 1e3 * output_volts[0],
-                 1e6 * CDS_TRIM_GAIN / CDS_GAIN * output_volts[0], "-");
+                 1e6 * bridge_weight * output_volts[0], "-");
         for (int code = 1; code < CODES; code++)
             $display("%6d %12.4f %12.3f %10.2f", code, 1e3 * output_volts[code],
-                     1e6 * CDS_TRIM_GAIN / CDS_GAIN * output_volts[code],
+                     1e6 * bridge_weight * output_volts[code],
                      1e6 * (output_volts[code] - output_volts[code - 1]));
         $finish(0);
     end
