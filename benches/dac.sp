@@ -1,4 +1,4 @@
-Stimulus DAC at the bridge, operating point at each of the 256 STIM codes
+Stimulus DAC at the bridge, settled current at each of the 256 STIM codes
 
 .include spice/stim_dac.spice
 .include build/logic/durtrim_logic.spice
@@ -18,15 +18,20 @@ rsource vdd iref 20meg
 * enable
 venable en 0 {vdd}
 
-* code inputs, set by the loop below
-vstim0 stim0 0 0
-vstim1 stim1 0 0
-vstim2 stim2 0 0
-vstim3 stim3 0 0
-vstim4 stim4 0 0
-vstim5 stim5 0 0
-vstim6 stim6 0 0
-vstim7 stim7 0 0
+* code inputs
+* STIM counts up one code every 4 us, bit k a square wave of period 2^(k+1) x 4 us with 10 ns edges.
+vstim0 stim0 0 pulse(0 {vdd} 4u 10n 10n 3.99u 8u)
+vstim1 stim1 0 pulse(0 {vdd} 8u 10n 10n 7.99u 16u)
+vstim2 stim2 0 pulse(0 {vdd} 16u 10n 10n 15.99u 32u)
+vstim3 stim3 0 pulse(0 {vdd} 32u 10n 10n 31.99u 64u)
+vstim4 stim4 0 pulse(0 {vdd} 64u 10n 10n 63.99u 128u)
+vstim5 stim5 0 pulse(0 {vdd} 128u 10n 10n 127.99u 256u)
+vstim6 stim6 0 pulse(0 {vdd} 256u 10n 10n 255.99u 512u)
+vstim7 stim7 0 pulse(0 {vdd} 512u 10n 10n 511.99u 1024u)
+
+* code probe for the bench's own check
+bcode stim_code 0 v = (v(stim0) + 2*v(stim1) + 4*v(stim2) + 8*v(stim3) + 16*v(stim4) + 32*v(stim5) + 64*v(stim6) + 128*v(stim7))/{vdd}
+
 vtrim5 trim5 0 0
 vtrim6 trim6 0 0
 vtrim7 trim7 0 0
@@ -50,25 +55,47 @@ xbridge top mid vss bridge
 vtemperature temperature 0 0
 xsensor top sig vss temperature sensor_bridge
 
-* Plain Newton never converges in the servo loop, even from a nodeset near the answer, so every
-* op skips it and starts with gmin stepping. Keep gmin stepping, since source stepping failed at
-* 39 codes of ss_cold sample 8, and ngspice's transient op then stopped 10 us in with the servo still off.
+* Plain Newton never converges in the servo loop, even from a nodeset near the answer, so the
+* operating points skip it and start with gmin stepping. Keep gmin stepping, since source stepping
+* failed at 39 codes of ss_cold sample 8, and ngspice's transient op then stopped 10 us in with the
+* servo still off.
+* Step the codes in one transient rather than taking an operating point at each. Under signoff's
+* HSPICE compatibility mode every operating point starts cold and takes about 900 Newton iterations,
+* where a code step settles in about 150. The codes below 8 are still operating points.
 .option noopiter
 
 .control
 set num_threads=1
-save vposst#branch xdac.gate
+save vposst#branch xdac.gate stim_code
 
+* Create every variable before the first analysis, so that it outlives the analyses' plots.
 let supply = @vsupply[dc]
+let code = 0
+let rest = 0
+let bit = 0
+let level = 0
+let delay = 0
+let width = 0
+let period = 0
+let current = 0
+let late = 0
+let applied = 0
+let early = 0
+let settling = 0
+let worst_settling = 0
+let settling_na = 0
 let posst_code0_na = 0
 let posst_code1_na = 0
-let code = 0
-while code < 256
+
+* codes 0 to 7
+* Take these as operating points, since at 2 to 6 uA the servo needs more than a code's 4 us to
+* come off the rail that it sits on at code 0.
+while code < 8
   let rest = code
   let bit = 0
   while bit < 8
     let level = supply*(rest - 2*floor(rest/2))
-    alter vstim$&bit dc = $&level
+    alter vstim$&bit pulse = [ $&level $&level 0 10n 10n 1u 2u ]
     let rest = floor(rest/2)
     let bit = bit + 1
   end
@@ -83,9 +110,54 @@ while code < 256
   end
   let code = code + 1
 end
-print posst_code0_na posst_code1_na
 
-* power-down, with the reference source off as the chip turns it off
+* codes 8 to 255
+* The count restarts at code 0, and the readings start at code 8. The 200 ns step limit keeps the
+* settling tail resolved. Each reading is the last point of the even 200 ns grid before the next
+* code's edges, and the point 1 us earlier shows that the servo has settled.
+let bit = 0
+let delay = 4e-6
+while bit < 8
+  let width = delay - 10e-9
+  let period = 2*delay
+  alter vstim$&bit pulse = [ 0 $&supply $&delay 10n 10n $&width $&period ]
+  let delay = 2*delay
+  let bit = bit + 1
+end
+tran 200n 1024u
+linearize vposst#branch stim_code
+let currents = vposst#branch
+let codes = stim_code
+let code = 8
+while code < 256
+  let late = 20*(code + 1) - 1
+  let early = late - 5
+  let current = currents[late]
+  let applied = codes[late]
+  if abs(applied - code) gt 0.01
+    echo "error: the code inputs read $&applied at code $&code"
+    quit 1
+  end
+  let settling = abs(current - currents[early])
+  if settling gt worst_settling
+    let worst_settling = settling
+  end
+  echo "stim_point $&code $&current"
+  let code = code + 1
+end
+let settling_na = worst_settling*1e9
+print posst_code0_na posst_code1_na settling_na
+if worst_settling gt 20e-9
+  echo "error: the excitation moved $&settling_na nA in the last microsecond of a code, over 0.01 LSB"
+  quit 1
+end
+
+* power-down at code 255, with the reference source off as the chip turns it off
+let bit = 0
+while bit < 8
+  alter vstim$&bit pulse = [ $&supply $&supply 0 10n 10n 1u 2u ]
+  let bit = bit + 1
+end
 alter venable dc = 0
 alter ireference dc = 0
 op
