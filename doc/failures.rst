@@ -606,3 +606,10 @@ run at tt takes 69 s against 146 s.
 The same change made bench vref only 10 % faster, since its operating points
 converge in a fifth of the time of the stimulus DAC's, so that bench still
 takes an operating point at each code.
+
+Looser time-step control in the two long benches was tried and dropped. Bench
+top at tt with trtol 20 read a gain of 19.976 and an offset of -93 uV, against
+19.960 and -140 uV at the default of 7. With trtol 20 and a 500 ns step limit
+it read 19.985, a settling error of 1.3 % and -65 uV, and bench response read
+a drop of 4.04 dB against 3.23 dB. Both benches keep ngspice's default
+tolerances and their 50 ns step limit.

@@ -66,7 +66,7 @@ At the typical corner without mismatch, the trim procedure chose STIM 223 for it
 
 | Bench | What it runs |
 |---|---|
-| dac | operating point of the stimulus DAC, mirror, bridge and decoders at each of the 256 STIM codes, with DNL and INL from `benches/linearity.tcl` |
+| dac | settled current of the stimulus DAC, mirror, bridge and decoders at each of the 256 STIM codes, codes 8 to 255 stepped every 4 us in one transient and codes 0 to 7 as operating points, with DNL and INL from `benches/linearity.tcl` |
 | vref | operating point of the trim DAC and decoders at each of the 256 TRIM codes |
 | trim | the production trim procedure in `trim/trim.tcl`, run by `trim/bench.tcl` against one ngspice process that keeps its mismatch draw |
 | top | the whole channel from power-down: the sensor at 96 C (+15 mV across the bridge) until 1.2 ms, then at 0 C (balanced) until 2.2 ms |
