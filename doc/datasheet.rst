@@ -120,7 +120,12 @@ Every figure below comes from the ``signoff run`` of ``.ci/run`` on a clean clon
 except the model, logic and flow rows, which come from ``signoff sim`` runs of their benches in this
 tree. The benches dac, vref, trim, top and response hold the ladder core as extracted from its
 layout. Every other block is its schematic. Rows with samples hold 20 mismatch seeds at each of
-their corners. The margin is the distance from the worst figure to the nearer limit.
+their corners. The margin is the distance from the worst figure to the nearer limit. The later
+clean-clone run of e4b1fb9 met every row as well, and the README lists its figures. Several rows
+moved between the two runs. In between, the logic was synthesised again and its netlist written by
+Yosys, the only change to the simulated circuits, and the DAC bench came to step its codes. The worst settling error fell from 0.358 % at ff_hot to 0.251 % at tt, the worst
+trimmed offset from 86.5 to 75.6 uV, and the power-down current from 0.059 to 0.055 uA. DNL, INL
+and the phase margins read the same.
 
 .. list-table::
    :header-rows: 1

@@ -613,3 +613,9 @@ top at tt with trtol 20 read a gain of 19.976 and an offset of -93 uV, against
 it read 19.985, a settling error of 1.3 % and -65 uV, and bench response read
 a drop of 4.04 dB against 3.23 dB. Both benches keep ngspice's default
 tolerances and their 50 ns step limit.
+
+The clean-clone run of e4b1fb9 passed in 6916 s. Its spec runs added up to
+about 810 core-minutes, with bench dac at 112 against 291, and bench dac's
+part of the run took 13 minutes against 39. Bench top's three runs took about
+52 minutes each. The run stays above the aim of 40 minutes on this machine,
+since trim, response and top alone add up to about 570 core-minutes here.

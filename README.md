@@ -20,7 +20,7 @@ The stimulus DAC's ladder core, dac_core, is also drawn. `layout/dac_core.tcl` d
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 14fa4c5, as ngspice simulated the netlists. The benches dac, vref, trim, top and response hold the ladder core as extracted from its layout, with wire capacitance only, and every other block as its schematic. So the rows of DNL, INL, excitation, settling, gain, response, offset, trim range and VREF step come from the extracted core, although signoff's status column calls every such run "on the schematic". Rows with samples hold 20 mismatch seeds at each of their corners. The model, logic and flow rows come from `signoff sim` runs of those benches in this tree at each corner, one at a time, and the model's figures are the worst of its three corners. The last two rows are the project's own, for the wake-up with EN dropped.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit e4b1fb9, as ngspice simulated the netlists. The benches dac, vref, trim, top and response hold the ladder core as extracted from its layout, with wire capacitance only, and every other block as its schematic. So the rows of DNL, INL, excitation, settling, gain, response, offset, trim range and VREF step come from the extracted core, although signoff's status column calls every such run "on the schematic". Rows with samples hold 20 mismatch seeds at each of their corners. The model rows come from the model bench, which simulates its blocks on transistors and runs the model in Icarus, so signoff's column calls them "on the schematic" too. The logic rows come from the RTL bench around the model and the flow rows from the routed layout of the logic block. The last two rows are the project's own, for the wake-up with EN dropped.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -28,29 +28,29 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | Stimulus DAC INL, worst code, endpoint line | at most 1 | 0.42245 | LSB | ss_cold sample 5 | 0.03471 | 0.42245 | met on the schematic |
 | Stimulus DAC DNL, stretch | at most 0.5 | 0.32573 | LSB | ss_cold sample 5 | 0.034653 | 0.32573 | met on the schematic (stretch) |
 | Excitation at code 255, reported | no limit | 510.21 | uA | tt | 464.6 | 559.51 | measured on the schematic (stretch) |
-| Output error 1 ms after wake-up, share of the final step | at most 1 | 0.35759 | % | ff_hot | 0.14881 | 0.35759 | met on the schematic |
-| Untrimmed bridge-to-output gain at typical | at least 19.8, at most 20.2 | 19.959 | V/V | tt | 19.959 | 19.959 | met on the schematic |
-| Untrimmed bridge-to-output gain at every corner | at least 19.4, at most 20.6 | 19.959 | V/V | tt | 19.959 | 19.968 | met on the schematic |
-| Response at 2 kHz below the DC gain | at least 2.5, at most 3.5 | 3.2215 | dB | tt | 3.2135 | 3.2215 | met on the schematic |
-| Bridge-referred offset after trim at 27 C and 1.8 V, worst over -40 to 125 C and 1.62 to 1.98 V | at most 250 | 86.54 | uV | tt sample 12 | 10.778 | 86.54 | met on the schematic |
-| Bridge-referred offset after trim, process corners without mismatch | at most 250 | 34.045 | uV | ff_hot | 13.642 | 34.045 | met on the schematic |
-| Bridge-referred offset after trim, stretch | at most 100 | 86.54 | uV | tt sample 12 | 10.778 | 86.54 | met on the schematic (stretch) |
-| Bridge-referred offset before trim, reported | no limit | 60.819 | uV | tt sample 1 | -962.2 | 773.37 | measured on the schematic (stretch) |
-| Trim range referred to the bridge, smaller of the two directions | at least 10 | 12.336 | mV | ff_hot | 12.336 | 12.362 | met on the schematic |
+| Output error 1 ms after wake-up, share of the final step | at most 1 | 0.25104 | % | tt | 0.14463 | 0.25104 | met on the schematic |
+| Untrimmed bridge-to-output gain at typical | at least 19.8, at most 20.2 | 19.96 | V/V | tt | 19.96 | 19.96 | met on the schematic |
+| Untrimmed bridge-to-output gain at every corner | at least 19.4, at most 20.6 | 19.955 | V/V | ff_hot | 19.955 | 19.965 | met on the schematic |
+| Response at 2 kHz below the DC gain | at least 2.5, at most 3.5 | 3.2254 | dB | tt | 3.2148 | 3.2254 | met on the schematic |
+| Bridge-referred offset after trim at 27 C and 1.8 V, worst over -40 to 125 C and 1.62 to 1.98 V | at most 250 | 75.633 | uV | tt sample 12 | 7.852 | 75.633 | met on the schematic |
+| Bridge-referred offset after trim, process corners without mismatch | at most 250 | 22.363 | uV | ss_cold | 18.468 | 22.363 | met on the schematic |
+| Bridge-referred offset after trim, stretch | at most 100 | 75.633 | uV | tt sample 12 | 7.852 | 75.633 | met on the schematic (stretch) |
+| Bridge-referred offset before trim, reported | no limit | 61.681 | uV | tt sample 1 | -975.17 | 777.98 | measured on the schematic (stretch) |
+| Trim range referred to the bridge, smaller of the two directions | at least 10 | 12.335 | mV | ff_hot | 12.335 | 12.362 | met on the schematic |
 | Smallest VREF step between adjacent trim codes | at least 0 | 307.48 | uV | tt sample 16 | 307.48 | 369.2 | met on the schematic |
 | Active current excluding the excitation, STIM = 255 | at most 500 | 311.49 | uA | tt | 311.49 | 311.49 | met on the schematic |
-| Power-down current, EN low | at most 1 | 0.059239 | uA | tt | 0.059239 | 0.059239 | met on the schematic |
+| Power-down current, EN low | at most 1 | 0.054933 | uA | tt | 0.054933 | 0.054933 | met on the schematic |
 | Phase margin of the stimulus DAC servo, worst code | at least 45 | 83.379 | deg | ff_hot | 83.379 | 89.419 | met on the schematic |
 | Phase margin of the trim DAC loop, worst code | at least 60 | 79.069 | deg | ff_hot | 79.069 | 86.281 | met on the schematic |
 | Phase margin of the CDS amplifier, worse of its two phases | at least 60 | 70.761 | deg | ff_hot | 70.761 | 76.445 | met on the schematic |
 | Phase margin of the biquad op-amps, worst op-amp and phase | at least 60 | 70.344 | deg | ff_hot | 70.344 | 84.103 | met on the schematic |
-| Model channel gain against the transistors | at most 2 | 0.0885 | % | ss_cold | 0.068 | 0.0885 | met on the model and the schematic |
-| Model channel gain from block parameters at the corner | at least 19.4, at most 20.6 | 19.940 | V/V | ff_hot | 19.940 | 19.962 | met on the model |
-| Failures of the self-checking logic bench | at most 0 | 0 |  | one run |  |  | met on the RTL and the model |
-| Unknown outputs after reset in Icarus | at most 0 | 0 |  | one run |  |  | met on the RTL and the model |
-| Routing and DRC violations of the logic block | at most 0 | 0 |  | one flow run |  |  | met on the routed layout |
-| Worst setup slack, slow and fast corners, 5 percent derate | at least 0 | 9.239 | ns | slow |  |  | met on the routed layout |
-| Worst hold slack, slow and fast corners, 5 percent derate | at least 0 | 0.1267 | ns | fast |  |  | met on the routed layout |
+| Model channel gain against the transistors | at most 2 | 0.0885 | % | ss_cold | 0.068 | 0.0885 | met on the schematic |
+| Model channel gain from block parameters at the corner | at least 19.4, at most 20.6 | 19.94 | V/V | ff_hot | 19.94 | 19.962 | met on the schematic |
+| Failures of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the logic block | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5 percent derate | at least 0 | 9.239 | ns | tt | 9.239 | 9.239 | met |
+| Worst hold slack, slow and fast corners, 5 percent derate | at least 0 | 0.1267 | ns | tt | 0.1267 | 0.1267 | met |
 | Clock edge of READY after EN is dropped during the wake-up and raised again | at least 190, at most 190 | 190 |  | tt | 190 | 190 | met on the schematic |
 | Wrong steps of the sequence in the first and the second wake, and outputs left high while EN is low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
@@ -111,7 +111,7 @@ Other targets serve the design work:
 | `make records` | does both, and first runs the `model` bench at each corner when its parameters are missing or stale, about five minutes each |
 | `make plots` | draws `doc/plots/dnl_inl.png` and `doc/plots/vref.png` from the `dac` and `vref` benches at tt, and `doc/plots/response.png` and `doc/plots/wake.png` from the model at tt, with matplotlib in a venv under `build/venv` |
 
-`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. `.ci/run` starts the configurations at once and prints each log when all have ended. On a clean clone of commit 14fa4c5, before the model, logic and flow benches, it took 2351 s, 39.2 minutes, on this machine's 8 cores. A clean-clone run of commit 137465d, with those benches, passed its build, its tests and the dac_core configuration, but its channel configuration had not ended after 90 minutes. In that run bench top took about 56 minutes at tt and read the same gain as before, 19.960, so each bench ran far slower than in the run of 14fa4c5, and the time of a whole run with the new benches is not known.
+`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. `.ci/run` starts the configurations at once and prints each log when all have ended. On a clean clone of commit 14fa4c5, before the model, logic and flow benches, it took 2351 s, 39.2 minutes, on this machine's 8 cores. On a clean clone of commit e4b1fb9, with those benches, it passed with both configurations at SIGNOFF PASS in 6916 s, 115 minutes, on the same 8 cores, so CI does not meet its aim of 40 minutes here. The channel configuration's spec runs took 6230 s and its four faults 676 s. The machine ran about three times slower than in the run of 14fa4c5. Bench dac at tt took 146 s in this tree and 152 s in 14fa4c5 side by side, and eight copies of one dac deck run at once took 225 to 267 s each against 130 s for one alone. signoff starts the runs in the order of the specification's rows, so bench dac's 63 runs come before top and response. Stepping the DAC's codes in one transient cut that part from 39 to 13 minutes, and top, the longest single run, then took about 52 minutes. The spec runs added up to about 810 core-minutes, led by trim at 246, response at 169, top at 157 and dac at 112, so eight cores cannot end them much sooner at this speed. The document Design failures, section CI beyond its time limit, gives the figures.
 
 ## Pins
 
