@@ -74,9 +74,6 @@ let code = 0
 let rest = 0
 let bit = 0
 let level = 0
-let delay = 0
-let width = 0
-let period = 0
 let current = 0
 let late = 0
 let applied = 0
@@ -87,43 +84,10 @@ let settling_na = 0
 let posst_code0_na = 0
 let posst_code1_na = 0
 
-* codes 0 to 7
-* Take these as operating points, since at 2 to 6 uA the servo needs more than a code's 4 us to
-* come off the rail that it sits on at code 0.
-while code < 8
-  let rest = code
-  let bit = 0
-  while bit < 8
-    let level = supply*(rest - 2*floor(rest/2))
-    alter vstim$&bit pulse = [ $&level $&level 0 10n 10n 1u 2u ]
-    let rest = floor(rest/2)
-    let bit = bit + 1
-  end
-  op
-  let current = i(vposst)
-  echo "stim_point $&code $&current"
-  if code eq 0
-    let posst_code0_na = current*1e9
-  end
-  if code eq 1
-    let posst_code1_na = current*1e9
-  end
-  let code = code + 1
-end
-
 * codes 8 to 255
-* The count restarts at code 0, and the readings start at code 8. The 200 ns step limit keeps the
+* The count starts at code 0, and the readings start at code 8. The 200 ns step limit keeps the
 * settling tail resolved. Each reading is the last point of the even 200 ns grid before the next
 * code's edges, and the point 1 us earlier shows that the servo has settled.
-let bit = 0
-let delay = 4e-6
-while bit < 8
-  let width = delay - 10e-9
-  let period = 2*delay
-  alter vstim$&bit pulse = [ 0 $&supply $&delay 10n 10n $&width $&period ]
-  let delay = 2*delay
-  let bit = bit + 1
-end
 tran 200n 1024u
 linearize vposst#branch stim_code
 let currents = vposst#branch
@@ -146,11 +110,36 @@ while code < 256
   let code = code + 1
 end
 let settling_na = worst_settling*1e9
-print posst_code0_na posst_code1_na settling_na
 if worst_settling gt 20e-9
   echo "error: the excitation moved $&settling_na nA in the last microsecond of a code, over 0.01 LSB"
   quit 1
 end
+
+* codes 0 to 7
+* Take these as operating points, since at 2 to 6 uA the servo needs more than a code's 4 us to
+* come off the rail that it sits on at code 0.
+let code = 0
+while code < 8
+  let rest = code
+  let bit = 0
+  while bit < 8
+    let level = supply*(rest - 2*floor(rest/2))
+    alter vstim$&bit pulse = [ $&level $&level 0 10n 10n 1u 2u ]
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  op
+  let current = i(vposst)
+  echo "stim_point $&code $&current"
+  if code eq 0
+    let posst_code0_na = current*1e9
+  end
+  if code eq 1
+    let posst_code1_na = current*1e9
+  end
+  let code = code + 1
+end
+print posst_code0_na posst_code1_na settling_na
 
 * power-down at code 255, with the reference source off as the chip turns it off
 let bit = 0

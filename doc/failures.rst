@@ -576,12 +576,13 @@ The CI run of 137465d did not end within its two hours, and a clean-clone run
 of the same commit here was still in the channel configuration after 90
 minutes. The run of 14fa4c5, with the same transistor benches, had taken 39
 minutes. The benches themselves had not become slower. Bench dac at tt took
-146 s in this tree and 152 s in 14fa4c5, run side by side with signoff sim. The
+152 s in this tree and 146 s in 14fa4c5, run side by side with signoff sim. The
 machine was slower. Eight copies of one dac deck run at once took 225 to 267 s
 each, against 130 s for one copy alone, and one core ran a plain Python loop
 at about 6 million iterations a second. In the clean-clone run the spec runs
-added up to about 1,040 core-minutes, led by dac at 291, trim at 247, response
-at about 250 and top at 168. signoff starts the runs in the order of the
+added up to more than 1,000 core-minutes, led by dac at 291, trim at 247,
+top at 168 and response, whose tt and ff_hot runs had not ended after 90
+minutes. signoff starts the runs in the order of the
 specification's rows, so the 63 runs of bench dac came first and held back
 top and response by about 36 minutes.
 
@@ -598,13 +599,13 @@ codes 0 to 7 stay operating points. The bench checks that the code inputs
 read the code at every reading and that the current moved by less than 0.01
 LSB in the reading's last microsecond, and fails otherwise. At tt it reads
 DNL 0.026704 and INL 0.076708 LSB against 0.026654 and 0.076708 from the
-operating points, the currents of codes 8 to 255 agree to the 6 digits that
-the bench prints, and its worst settling is 0.87 nA. Samples 1 to 8 at ss_cold
+operating points, the currents of codes 8 to 255 agree within one unit of the
+sixth digit that the bench prints, and its worst settling is 0.87 nA. Samples 1 to 8 at ss_cold
 read the same DNL and INL to 6 digits as the clean-clone run of 137465d. One
-run at tt takes 69 s against 146 s.
+run at tt takes 69 s against 152 s.
 
 The same change made bench vref only 10 % faster, since its operating points
-converge in a fifth of the time of the stimulus DAC's, so that bench still
+converge in about a third of the time of the stimulus DAC's, so that bench still
 takes an operating point at each code.
 
 Looser time-step control in the two long benches was tried and dropped. Bench

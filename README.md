@@ -111,7 +111,7 @@ Other targets serve the design work:
 | `make records` | does both, and first runs the `model` bench at each corner when its parameters are missing or stale, about five minutes each |
 | `make plots` | draws `doc/plots/dnl_inl.png` and `doc/plots/vref.png` from the `dac` and `vref` benches at tt, and `doc/plots/response.png` and `doc/plots/wake.png` from the model at tt, with matplotlib in a venv under `build/venv` |
 
-`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. `.ci/run` starts the configurations at once and prints each log when all have ended. On a clean clone of commit 14fa4c5, before the model, logic and flow benches, it took 2351 s, 39.2 minutes, on this machine's 8 cores. On a clean clone of commit e4b1fb9, with those benches, it passed with both configurations at SIGNOFF PASS in 6916 s, 115 minutes, on the same 8 cores, so CI does not meet its aim of 40 minutes here. The channel configuration's spec runs took 6230 s and its four faults 676 s. The machine ran about three times slower than in the run of 14fa4c5. Bench dac at tt took 146 s in this tree and 152 s in 14fa4c5 side by side, and eight copies of one dac deck run at once took 225 to 267 s each against 130 s for one alone. signoff starts the runs in the order of the specification's rows, so bench dac's 63 runs come before top and response. Stepping the DAC's codes in one transient cut that part from 39 to 13 minutes, and top, the longest single run, then took about 52 minutes. The spec runs added up to about 810 core-minutes, led by trim at 246, response at 169, top at 157 and dac at 112, so eight cores cannot end them much sooner at this speed. The document Design failures, section CI beyond its time limit, gives the figures.
+`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. `.ci/run` starts the configurations at once and prints each log when all have ended. On a clean clone of commit 14fa4c5, before the model, logic and flow benches, it took 2351 s, 39.2 minutes, on this machine's 8 cores. On a clean clone of commit e4b1fb9, with those benches, it passed with both configurations at SIGNOFF PASS in 6916 s, 115 minutes, on the same 8 cores, so CI does not meet its aim of 40 minutes here. The channel configuration's spec runs took 6230 s and its four faults 676 s. The machine ran about three times slower than in the run of 14fa4c5. Bench dac at tt took 152 s in this tree and 146 s in 14fa4c5 side by side, and eight copies of one dac deck run at once took 225 to 267 s each against 130 s for one alone. signoff starts the runs in the order of the specification's rows, so bench dac's 63 runs come before top and response. Stepping the DAC's codes in one transient cut that part from 39 to 13 minutes, and top, the longest single run, then took about 52 minutes. The spec runs added up to about 810 core-minutes, led by trim at 246, response at 169, top at 157 and dac at 112, so eight cores cannot end them much sooner at this speed. The document Design failures, section CI beyond its time limit, gives the figures.
 
 ## Pins
 
