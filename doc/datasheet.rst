@@ -109,9 +109,11 @@ Trim procedure
 --------------
 
 The production trim is the Tcl procedure in ``trim/trim.tcl``. With the sensor at 0 C, the bridge
-balanced, 27 C and 1.8 V, it finds TRIM by a binary search on the sign of OUT minus VREFD and keeps
-the nearer of the two codes about the sign change. It then picks STIM for a bridge sensitivity of
-150 uV/K from one known step of the sensor. Each reading cycles EN and waits for READY.
+balanced, 27 C and 1.8 V, it first reads the channel at TRIM 128 and STIM 255, balanced and with one
+known step of the sensor. The offset cancels in the difference, which gives the bridge's sensitivity,
+and the procedure picks STIM for 150 uV/K. At that STIM it finds TRIM by a binary search on the sign
+of OUT minus VREFD and keeps the nearer of the two codes about the sign change. The procedure takes
+10 or 11 readings, and each reading cycles EN and waits for READY.
 
 Specification
 -------------
@@ -119,7 +121,9 @@ Specification
 Every figure below comes from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 14fa4c5,
 except the model, logic and flow rows, which come from ``signoff sim`` runs of their benches in this
 tree. The benches dac, vref, trim, top and response hold the ladder core as extracted from its
-layout. Every other block is its schematic. Rows with samples hold 20 mismatch seeds at each of
+layout. Every other block is its schematic. Since the run of e4b1fb9, bench response holds the
+logic as its gate netlist in Icarus through ngspice's d_cosim, and every other bench that holds the
+logic holds its transistors. Rows with samples hold 20 mismatch seeds at each of
 their corners. The margin is the distance from the worst figure to the nearer limit. The later
 clean-clone run of e4b1fb9 met every row as well, and the README lists its figures. Several rows
 moved between the two runs. In between, the logic was synthesised again and its netlist written by

@@ -71,10 +71,13 @@ findings name their own run.
      - Choosing STIM after the offset search changes the bridge's own offset,
        which scales with the excitation, by up to 120 uV (sigma).
      - serious
-     - The procedure repeats the offset search at the chosen STIM code.
+     - The procedure picks STIM first, from the difference of a balanced
+       reading and a known step at TRIM 128, in which the offset cancels,
+       and searches for the offset code only at the chosen STIM.
      - The trim procedure's tests (tests/trim.test) include a plant whose
-       offset scales with STIM, where the final code differs from the first
-       and is right for the chosen STIM. The test passes.
+       offset scales with STIM, where the final code, 113, differs from the
+       code nearest zero at STIM 255, 103, and is right for the chosen STIM.
+       The test passes.
    * - 7
      - The plan's benches cost about 342 core-minutes, 43 minutes on 8 cores.
      - minor

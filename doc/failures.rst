@@ -550,6 +550,16 @@ benches read a DC gain of 19.956 and a gain of 19.959 at tt. The step is
 about 0.13 % of the top bench's 300 mV step, so it probably makes up most of the
 settling error that bench top reads 40 us after READY.
 
+A later run of bench top at tt with the logic as its gate netlist in Icarus,
+through ngspice's d_cosim, read OUT 0.08 mV apart between 1.01 and 1.2 ms,
+about what the biquad's own tail leaves, against 0.76 mV with the logic's
+transistors. Its settling error was 0.027 % against 0.251 %, its gain 19.971
+against 19.960 and its offset -164.8 against -140.3 uV. So the step comes from
+the logic's transistors. The supplies are ideal sources and the clock pin's
+loading was ruled out above, so the remaining paths are the logic's output
+lines and the solver's steps, which the counter's switching changes. Bench top
+keeps the logic's transistors so that its settling error holds the step.
+
 Model bench chain at 40 Newton iterations a step
 ------------------------------------------------
 
@@ -620,3 +630,46 @@ about 810 core-minutes, with bench dac at 112 against 291, and bench dac's
 part of the run took 13 minutes against 39. Bench top's three runs took about
 52 minutes each. The run stays above the aim of 40 minutes on this machine,
 since trim, response and top alone add up to about 570 core-minutes here.
+
+CI beyond its time limit again
+------------------------------
+
+The CI run of 98897d4 did not end within its 7200 s, while the clean-clone run
+of e4b1fb9 here had ended in 6916 s, so the CI machine was at least as slow as
+this one. In that run here the three runs of top took 3045 to 3203 s each and
+the three of response 3337 to 3409 s, and the 23 runs of trim added up to
+about 245 core-minutes at 423 to 973 s each, 24 simulated readings a run.
+
+The trim procedure read the channel 17 to 19 times. It searched TRIM at full
+excitation, read the known step at that code, picked STIM and searched again.
+The sensitivity is the difference of two readings, in which the offset cancels,
+so the procedure now takes both at TRIM 128 before any search and searches
+once, at the chosen STIM. A run of the bench now simulates 17 readings in
+place of 24. At tt without mismatch it picked STIM 225 against 229, TRIM 129 as
+before, and read a trimmed offset of 16.9 uV against 18.5 uV.
+
+Bench response now runs the logic as its gate netlist in Icarus through
+ngspice's d_cosim, with the kit's flop models switching 0.3 ns after the
+clock. The readings come after READY, when the logic's counter has stopped. At
+tt it read a drop of 3.2336 dB against 3.2254 dB and a DC gain of 19.955
+against 19.964, and took 29 minutes against about 46 with the logic's 629
+transistors, each run beside one to four others. The first 100 us of the
+channel took 25 s with sources in place of the logic's outputs and 47 s with
+d_cosim, and the first 150 us took 154 s with the logic's transistors. The
+ADC bridge on CLK alone, with nothing behind it, raised
+the accepted steps of 100 us from 3569 to 5087, and the bridges' delays and
+ramps did not change that. Bench top keeps the logic's transistors, for the
+reason in the note on the output step when the wake-up counter stops.
+
+Three more changes were tried and dropped. The trim circuit with its
+thermometer lines set as sources in place of the decoders ran a reading only
+9 % faster and moved the readings by up to 41 uV at the known step. A gmin
+factor of 100 took 2057 iterations for the trim circuit's operating point
+against 2198. An itl2 of 200 took 3654, and one of 20 took 1776 but only after
+dynamic gmin stepping had failed and ngspice had fallen back on its older gmin
+stepping, which no bench should lean on. A 1 us step limit in bench dac cut its iterations by a fifth, but the
+current then moved by 61.7 nA in a code's last microsecond on the coarser
+steps, over the bench's limit of 20 nA.
+
+The runs of top and response now have a time-out of 120 minutes, since top's
+took 53 minutes here against the 60 set before.

@@ -3,6 +3,7 @@ LOGIC_BUILD := build/logic
 LOGIC_NETLIST := $(LOGIC_BUILD)/durtrim_logic.v
 LOGIC_SPICE := $(LOGIC_BUILD)/durtrim_logic.spice
 LOGIC_CELL_PORTS := $(LOGIC_BUILD)/cell_ports.v
+LOGIC_COSIM := $(LOGIC_BUILD)/logic_cosim.vvp
 LOGIC_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -11,7 +12,7 @@ LOGIC_BENCH_DIR = $(or $(SIGNOFF_DIR),build/logic-bench)
 
 .PHONY: logic logic-test logic-rtl-sim logic-gate-sim logic-spice-sim logic-bench
 
-logic: $(LOGIC_SPICE)
+logic: $(LOGIC_SPICE) $(LOGIC_COSIM)
 
 # ABC writes its scratch files under TMPDIR.
 $(LOGIC_NETLIST): $(LOGIC_RTL) scripts/logic_synth.tcl $(LOGIC_LIBERTY)
@@ -25,6 +26,11 @@ $(LOGIC_CELL_PORTS): $(LOGIC_CELLS) scripts/cell_ports.tcl
 
 $(LOGIC_SPICE): $(LOGIC_NETLIST) $(LOGIC_CELL_PORTS) scripts/logic_spice.tcl
 	yosys -q -l $(LOGIC_BUILD)/spice.log -c scripts/logic_spice.tcl -- $(LOGIC_CELL_PORTS) $(LOGIC_NETLIST) $@
+
+# the gate netlist for ngspice's d_cosim, which bench response holds
+$(LOGIC_COSIM): $(LOGIC_NETLIST) benches/logic_cosim.sv
+	iverilog -g2012 -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#0.3 -s durtrim_logic_cosim -o $@ \
+		benches/logic_cosim.sv $(LOGIC_NETLIST) $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v
 
 # tests of the cell ports and of the SPICE writer
 logic-test:

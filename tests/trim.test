@@ -130,19 +130,19 @@ proc trimmed {plant {known_step 2.5} {target 2.4e-4}} {
 
 proc codes {result} {
     dict with result {}
-    return [list $first_trim $trim $stim]
+    return [list $trim $stim]
 }
 
 # known answers, offset constant in stim
 # With offset 2.53 mV the zero lies at code 102.7, so 103 (+30 uV) beats 102 (-70 uV).
 test known-upper {nearer code is the upper one of the pair} -body {
     codes [trimmed [Linear new offset 2.53e-3]]
-} -result {103 103 153}
+} -result {103 153}
 
 # With offset -1.23 mV the zero lies at code 140.3, so 140 (-30 uV) beats 141 (+70 uV).
 test known-lower {nearer code is the lower one of the pair} -body {
     codes [trimmed [Linear new offset -1.23e-3]]
-} -result {140 140 153}
+} -result {140 153}
 
 test known-readings {readings before and after trim} -body {
     set result [trimmed [Linear new offset 2.53e-3]]
@@ -152,22 +152,29 @@ test known-readings {readings before and after trim} -body {
 
 test known-low-end {a positive reading at every code gives code 0} -body {
     codes [trimmed [Linear new offset 20e-3]]
-} -result {0 0 153}
+} -result {0 153}
 
 test known-high-end {a negative reading at every code gives code 255} -body {
     codes [trimmed [Linear new offset -20e-3]]
-} -result {255 255 153}
+} -result {255 153}
 
 test known-zero-at-code {an exact zero keeps that code} -body {
     codes [trimmed [Linear new offset 1.0e-3]]
-} -result {118 118 153}
+} -result {118 153}
 
 # offset that scales with stim
 # At STIM 255 the zero lies at 102.7 (code 103). At STIM 153 the offset is 1.518 mV,
 # the zero lies at 112.82, and 113 (+18 uV) beats 112 (-82 uV).
 test scaled-offset {final code follows the chosen stim} -body {
     codes [trimmed [Linear new mismatch 2.53e-3]]
-} -result {103 113 153}
+} -result {113 153}
+
+test scaled-offset-full {the same plant searched at full excitation gives another code} -body {
+    set plant [Linear new mismatch 2.53e-3]
+    set result [trim::search $plant 255]
+    $plant destroy
+    dict get $result code
+} -result 103
 
 test scaled-offset-after {final reading is the one at the chosen stim} -body {
     format %.3e [dict get [trimmed [Linear new mismatch 2.53e-3]] after]
@@ -188,15 +195,15 @@ test stim-clamp-low {a target that rounds to zero clamps to 1} -body {
 
 test stim-run-clamp-high {the procedure clamps to 255} -body {
     codes [trimmed [Linear new offset 2.53e-3 sensitivity 8e-5]]
-} -result {103 103 255}
+} -result {103 255}
 
 test stim-run-clamp-low {the procedure clamps to 1} -body {
     codes [trimmed [Linear new offset 2.53e-3] 2.5 4e-7]
-} -result {103 103 1}
+} -result {103 1}
 
 test stim-run-rounded {a sensitivity of 320 uV/K and a target of 200 uV/K give 159} -body {
     codes [trimmed [Linear new offset -1.23e-3 sensitivity 3.2e-4] 2.5 2e-4]
-} -result {140 140 159}
+} -result {140 159}
 
 test stim-zero-sensitivity {no response to the known step is an error} -body {
     trimmed [Linear new offset 2.53e-3 sensitivity 0]
@@ -217,14 +224,14 @@ test stim-bad-step {a zero known step is an error} -body {
 # settling
 test settling {a plant that settles only on wake still trims right} -body {
     codes [trimmed [Settling new mismatch 2.53e-3]]
-} -result {103 113 153}
+} -result {113 153}
 
 # Without wake the plant shows its first output forever, so the sensitivity reads as zero.
 test settling-without-wake {the same plant without wake does not trim} -body {
     set plant [Settling new mismatch 2.53e-3]
     set code [catch {trim::run [list skip_wake $plant] 2.5 2.4e-4} result]
     $plant destroy
-    expr {$code != 0 || [codes $result] ne {103 113 153}}
+    expr {$code != 0 || [codes $result] ne {113 153}}
 } -result 1
 
 test wake-before-read {every reading follows a wake that follows the last change} -body {
@@ -246,7 +253,7 @@ test wake-before-read {every reading follows a wake that follows the last change
         }
     }
     list $reads $stale
-} -result {17 0}
+} -result {10 0}
 
 # missing and garbled readings
 foreach {name garbage} {
@@ -269,20 +276,20 @@ foreach {name garbage} {
 }
 
 test garbled-known {a garbled reading of the known step names its codes} -body {
-    trimmed [Garbled new abc 9 mismatch 2.53e-3]
+    trimmed [Garbled new abc 2 mismatch 2.53e-3]
 } -returnCodes error \
-    -result {trim: reading "abc" at TRIM 103, STIM 255, bridge known is not a finite number}
+    -result {trim: reading "abc" at TRIM 128, STIM 255, bridge known is not a finite number}
 
-test garbled-second-search {a garbled reading in the second search names its codes} -body {
-    trimmed [Garbled new {} 10 mismatch 2.53e-3]
+test garbled-search {a garbled reading in the search names its codes} -body {
+    trimmed [Garbled new {} 3 mismatch 2.53e-3]
 } -returnCodes error \
     -result {trim: reading "" at TRIM 128, STIM 153, bridge balanced is not a finite number}
 
 # Code 0 is the one code that the search itself never reads.
 test garbled-pair {a garbled reading of the lower code of the pair names its codes} -body {
-    trimmed [Garbled new nan 9 offset 20e-3]
+    trimmed [Garbled new nan 11 offset 20e-3]
 } -returnCodes error \
-    -result {trim: reading "nan" at TRIM 0, STIM 255, bridge balanced is not a finite number}
+    -result {trim: reading "nan" at TRIM 0, STIM 153, bridge balanced is not a finite number}
 
 set total $tcltest::numTests(Total)
 set failed $tcltest::numTests(Failed)

@@ -127,9 +127,8 @@ proc nearest {values stim} {
 }
 
 proc expected {values} {
-    set first [nearest $values 255]
-    set sensitivity [expr {([offset $values $first 255 $::known_step 27 1.8]
-        - [offset $values $first 255 0 27 1.8]) / $::known_step}]
+    set sensitivity [expr {([offset $values 128 255 $::known_step 27 1.8]
+        - [offset $values 128 255 0 27 1.8]) / $::known_step}]
     set ratio [expr {255 * $::target_sensitivity / $sensitivity}]
     if {abs($ratio - floor($ratio) - 0.5) < 0.01} {
         error "stimulus code $ratio lies too near a rounding tie for a known answer"
@@ -147,7 +146,7 @@ proc expected {values} {
     set middle [offset $values 128 $stim 0 27 1.8]
     set span [expr {min([offset $values 255 $stim 0 27 1.8] - $middle,
         $middle - [offset $values 0 $stim 0 27 1.8])}]
-    return [dict create first_code $first stim_code $stim trim_code $trim \
+    return [dict create stim_code $stim trim_code $trim \
         untrimmed_uv [expr {1e6 * $middle}] trimmed_uv [expr {1e6 * $worst}] \
         span_mv [expr {1e3 * $span}] output_mv_per_k [expr {1e3 * $per_kelvin}]]
 }
@@ -177,7 +176,7 @@ test known-answer {the behavioural circuit gives the codes and figures of its ow
     set run [bench known [behavioural $known_values] [file join $cases trim_header_typical.sp]]
     set expected [expected $known_numbers]
     list [dict get $run code] [compare [figures [dict get $run output]] $expected] \
-        [expr {[dict get $expected first_code] != [dict get $expected trim_code]}]
+        [expr {[nearest $known_numbers 255] != [dict get $expected trim_code]}]
 } -result {0 {} 1}
 
 test corner-header {a header at another corner still trims at 27 C and 1.8 V} -body {
@@ -191,14 +190,14 @@ test readings-table {the readings go to a table in the work folder} -body {
     set table [file join $scratch table run trim_readings.log]
     set lines [split [string trim [contents $table]] \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines 1 0]
-} -result {28 {Readings at corner tt, trimmed at 27 C and 1.8 V.} reading}
+} -result {21 {Readings at corner tt, trimmed at 27 C and 1.8 V.} reading}
 
 test repeated-state {a state read twice is simulated once} -body {
     bench repeated [behavioural $known_values] [file join $cases trim_header_typical.sp]
     set table [split [string trim [contents [file join $scratch repeated run trim_readings.log]]] \n]
     set transcript [contents [file join $scratch repeated run ngspice.log]]
     list [expr {[llength $table] - 2}] [regexp -all {No\. of Data Rows} $transcript]
-} -result {26 24}
+} -result {19 17}
 
 test deck-threads {the deck runs ngspice on one thread} -body {
     bench threads [behavioural $known_values] [file join $cases trim_header_typical.sp]

@@ -423,7 +423,6 @@ proc main {} {
     puts [format "span_mv = %.4f" [expr {1e3 * $span}]]
     puts "trim_code = $trim_code"
     puts "stim_code = $stim_code"
-    puts "first_code = [dict get $result first_trim]"
     puts [format "before_uv = %.3f" [expr {1e6 * [dict get $result before]}]]
     puts [format "sensitivity_uv_per_k = %.3f" [expr {1e6 * [dict get $result sensitivity]}]]
     puts [format "output_mv_per_k = %.4f" [expr {1e3 * $output_per_kelvin}]]

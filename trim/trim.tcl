@@ -97,14 +97,12 @@ proc trim::run {tester known_step target} {
         error "trim: known step \"$known_step\" K is not a nonzero number"
     }
 
-    # offset at full excitation
-    set first [search $tester $full_scale]
-    set first_code [dict get $first code]
-    set before [dict get $first readings $midscale]
-
     # sensitivity and stimulus
-    set known [reading $tester $first_code $full_scale known]
-    set sensitivity [expr {($known - [dict get $first reading]) / $known_step}]
+    # The offset cancels in the difference of the two readings, so they are taken
+    # untrimmed at midscale, and the one search below follows the chosen STIM.
+    set before [reading $tester $midscale $full_scale balanced]
+    set known [reading $tester $midscale $full_scale known]
+    set sensitivity [expr {($known - $before) / $known_step}]
     set stim [stim_for $sensitivity $target]
 
     # offset at the chosen excitation
@@ -113,7 +111,6 @@ proc trim::run {tester known_step target} {
     return [dict create \
         trim [dict get $final code] \
         stim $stim \
-        first_trim $first_code \
         before $before \
         after [dict get $final reading] \
         sensitivity $sensitivity]
