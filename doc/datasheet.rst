@@ -129,7 +129,12 @@ clean-clone run of e4b1fb9 met every row as well, and the README lists its figur
 moved between the two runs. In between, the logic was synthesised again and its netlist written by
 Yosys, the only change to the simulated circuits, and the DAC bench came to step its codes. The worst settling error fell from 0.358 % at ff_hot to 0.251 % at tt, the worst
 trimmed offset from 86.5 to 75.6 uV, and the power-down current from 0.059 to 0.055 uA. DNL, INL
-and the phase margins read the same.
+and the phase margins read the same. The clean-clone run of 5def763 met every row too, and the README's
+figures now come from it. Against the run of e4b1fb9 only the trim and response rows moved, since
+the trim procedure now picks STIM before its one search and bench response holds the logic in
+Icarus. The worst trimmed offset read 76.7 against 75.6 uV, the trimmed offset at the process corners
+22.5 against 22.4 uV, the trim range 12.336 against 12.335 mV, and the response 3.2336 against
+3.2254 dB, worst at tt in both.
 
 .. list-table::
    :header-rows: 1

@@ -154,8 +154,9 @@ column come from the sign-off run of ``.ci/run`` on a clean clone of commit
        coefficient of 0 /K, held by every bridge bench. The procedure's known
        step is 10 K.
      - Benches dac, trim, top, response, current and stability hold
-       ``benches/sensor.sp``. At tt the bridge gave 171.6 uV/K at STIM 255,
-       and the channel 2.93 mV/K at OUT at the chosen STIM 223.
+       ``benches/sensor.sp``. In the clean-clone run of 5def763 at tt the
+       bridge gave 169.8 uV/K at STIM 255, and the channel 2.93 mV/K at OUT
+       at the chosen STIM 225.
    * - 13
      - The untrimmed gain read 19.863 at tt, 0.7 % low. The phase-2 loop
        crossed at 370 kHz and left 0.3 % unsettled, the op-amp's 79 dB cost

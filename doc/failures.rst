@@ -673,3 +673,16 @@ steps, over the bench's limit of 20 nA.
 
 The runs of top and response now have a time-out of 120 minutes, since top's
 took 53 minutes here against the 60 set before.
+
+A clean-clone run of 5def763 here passed in 6327 s, with the channel
+configuration's spec runs at 5688 s and its faults at 626 s. The spec runs
+added up to about 737 core-minutes against 810, with trim at 192 against 246
+and response at 120 against 169. Bench top, whose deck did not change, took
+164 core-minutes against 157, so this machine ran a little slower than in the
+run of e4b1fb9. The spec runs ended within 3 % of their core time divided by
+eight cores, so the order of the runs no longer costs time, and the run stays
+well above the aim of 40 minutes. Only the total of the transistor benches
+can bring it down, and the largest parts left are the trim readings, each an
+operating point of about 2200 gmin-stepping iterations and one clock period
+whose edge takes about 400 time steps, and bench top with the logic's
+transistors.

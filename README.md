@@ -14,13 +14,13 @@ durtrim is a duty-cycled resistive temperature-sensor channel, a hard macro on S
  IREF ─► bias        CLK ─► clockgen (φ1, φ2)        EN ─► logic ─► READY
 ```
 
-The circuits are hand-written SPICE in `spice/`, one block a file. The logic is the SystemVerilog module durtrim_logic in `rtl/`, which holds the wake-up sequencer and instantiates the module durtrim_decoders for the two thermometer decoders. Yosys synthesises both to sky130_fd_sc_hd cells, keeps the decoders as a module of their own, and writes them with its `write_spice` as two SPICE subcircuits of the kit's cell transistors. Every bench that needs the logic simulates durtrim_logic, and the DAC, trim and stability benches hold durtrim_decoders alone. `scripts/cell_ports.tcl` gives Yosys each cell's pins in the order of the kit's SPICE library, and `scripts/logic_spice.tcl` ties the cells' supply pins to the subcircuits' vdd and vss. The timed real-number model of the whole channel is `model/durtrim_model.sv`, and the reference manual is `doc/datasheet.rst`. The design and its budgets follow the durtrim architecture. The review of that plan is in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures.rst`.
+The circuits are hand-written SPICE in `spice/`, one block a file. The logic is the SystemVerilog module durtrim_logic in `rtl/`, which holds the wake-up sequencer and instantiates the module durtrim_decoders for the two thermometer decoders. Yosys synthesises both to sky130_fd_sc_hd cells, keeps the decoders as a module of their own, and writes them with its `write_spice` as two SPICE subcircuits of the kit's cell transistors. Every bench that needs the logic simulates durtrim_logic on transistors, except response, which runs the same gate netlist in Icarus through ngspice's d_cosim, and the DAC, trim and stability benches hold durtrim_decoders alone. `scripts/cell_ports.tcl` gives Yosys each cell's pins in the order of the kit's SPICE library, and `scripts/logic_spice.tcl` ties the cells' supply pins to the subcircuits' vdd and vss. The timed real-number model of the whole channel is `model/durtrim_model.sv`, and the reference manual is `doc/datasheet.rst`. The design and its budgets follow the durtrim architecture. The review of that plan is in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures.rst`.
 
 The stimulus DAC's ladder core, dac_core, is also drawn. `layout/dac_core.tcl` draws it in Magic from the kit's device generators, its own configuration `signoff/dac_core.toml` judges its DRC, LVS and INL on the extracted layout, and the channel benches simulate its extracted netlist. Its floorplan and sign-off figures are in the document Ladder core layout.
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit e4b1fb9, as ngspice simulated the netlists. The benches dac, vref, trim, top and response hold the ladder core as extracted from its layout, with wire capacitance only, and every other block as its schematic. So the rows of DNL, INL, excitation, settling, gain, response, offset, trim range and VREF step come from the extracted core, although signoff's status column calls every such run "on the schematic". Rows with samples hold 20 mismatch seeds at each of their corners. The model rows come from the model bench, which simulates its blocks on transistors and runs the model in Icarus, so signoff's column calls them "on the schematic" too. The logic rows come from the RTL bench around the model and the flow rows from the routed layout of the logic block. The last two rows are the project's own, for the wake-up with EN dropped.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 5def763, as ngspice simulated the netlists. The benches dac, vref, trim, top and response hold the ladder core as extracted from its layout, with wire capacitance only, and every other block as its schematic. So the rows of DNL, INL, excitation, settling, gain, response, offset, trim range and VREF step come from the extracted core, although signoff's status column calls every such run "on the schematic". Rows with samples hold 20 mismatch seeds at each of their corners. The model rows come from the model bench, which simulates its blocks on transistors and runs the model in Icarus, so signoff's column calls them "on the schematic" too. The logic rows come from the RTL bench around the model and the flow rows from the routed layout of the logic block. The last two rows are the project's own, for the wake-up with EN dropped.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -31,12 +31,12 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | Output error 1 ms after wake-up, share of the final step | at most 1 | 0.25104 | % | tt | 0.14463 | 0.25104 | met on the schematic |
 | Untrimmed bridge-to-output gain at typical | at least 19.8, at most 20.2 | 19.96 | V/V | tt | 19.96 | 19.96 | met on the schematic |
 | Untrimmed bridge-to-output gain at every corner | at least 19.4, at most 20.6 | 19.955 | V/V | ff_hot | 19.955 | 19.965 | met on the schematic |
-| Response at 2 kHz below the DC gain | at least 2.5, at most 3.5 | 3.2254 | dB | tt | 3.2148 | 3.2254 | met on the schematic |
-| Bridge-referred offset after trim at 27 C and 1.8 V, worst over -40 to 125 C and 1.62 to 1.98 V | at most 250 | 75.633 | uV | tt sample 12 | 7.852 | 75.633 | met on the schematic |
-| Bridge-referred offset after trim, process corners without mismatch | at most 250 | 22.363 | uV | ss_cold | 18.468 | 22.363 | met on the schematic |
-| Bridge-referred offset after trim, stretch | at most 100 | 75.633 | uV | tt sample 12 | 7.852 | 75.633 | met on the schematic (stretch) |
-| Bridge-referred offset before trim, reported | no limit | 61.681 | uV | tt sample 1 | -975.17 | 777.98 | measured on the schematic (stretch) |
-| Trim range referred to the bridge, smaller of the two directions | at least 10 | 12.335 | mV | ff_hot | 12.335 | 12.362 | met on the schematic |
+| Response at 2 kHz below the DC gain | at least 2.5, at most 3.5 | 3.2336 | dB | tt | 3.2183 | 3.2336 | met on the schematic |
+| Bridge-referred offset after trim at 27 C and 1.8 V, worst over -40 to 125 C and 1.62 to 1.98 V | at most 250 | 76.672 | uV | tt sample 12 | 9.949 | 76.672 | met on the schematic |
+| Bridge-referred offset after trim, process corners without mismatch | at most 250 | 22.487 | uV | ff_hot | 16.891 | 22.487 | met on the schematic |
+| Bridge-referred offset after trim, stretch | at most 100 | 76.672 | uV | tt sample 12 | 9.949 | 76.672 | met on the schematic (stretch) |
+| Bridge-referred offset before trim, reported | no limit | 57.946 | uV | tt sample 1 | -951.01 | 777.98 | measured on the schematic (stretch) |
+| Trim range referred to the bridge, smaller of the two directions | at least 10 | 12.336 | mV | ff_hot | 12.336 | 12.364 | met on the schematic |
 | Smallest VREF step between adjacent trim codes | at least 0 | 307.48 | uV | tt sample 16 | 307.48 | 369.2 | met on the schematic |
 | Active current excluding the excitation, STIM = 255 | at most 500 | 311.49 | uA | tt | 311.49 | 311.49 | met on the schematic |
 | Power-down current, EN low | at most 1 | 0.054933 | uA | tt | 0.054933 | 0.054933 | met on the schematic |
@@ -60,7 +60,7 @@ The drawn ladder core has its own configuration, and in the same run it met its 
 |---|---|---|---|---|---|---|---|
 | Ladder core INL at IOUT, worst code, endpoint line, extracted | at most 1 | 0.090951 | LSB | ss_cold sample 2 | 0.022047 | 0.090951 | met |
 
-At the typical corner without mismatch, the trim procedure chose STIM 223 for its target of 150 uV/K at the bridge. The channel then gives 2.93 mV/K at OUT, and the bridge gave 171.6 uV/K at STIM 255. At ss_cold and ff_hot it chose STIM 230 and 209, for 2.90 and 2.98 mV/K.
+At the typical corner without mismatch, the bridge gave 169.8 uV/K at STIM 255 and TRIM 128, and the trim procedure chose STIM 225 for its target of 150 uV/K at the bridge. The channel then gives 2.93 mV/K at OUT. At ss_cold and ff_hot it chose STIM 236 and 209, for 3.00 and 2.99 mV/K.
 
 ## Benches
 
@@ -111,7 +111,7 @@ Other targets serve the design work:
 | `make records` | does both, and first runs the `model` bench at each corner when its parameters are missing or stale, about five minutes each |
 | `make plots` | draws `doc/plots/dnl_inl.png` and `doc/plots/vref.png` from the `dac` and `vref` benches at tt, and `doc/plots/response.png` and `doc/plots/wake.png` from the model at tt, with matplotlib in a venv under `build/venv` |
 
-`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. `.ci/run` starts the configurations at once and prints each log when all have ended. On a clean clone of commit 14fa4c5, before the model, logic and flow benches, it took 2351 s, 39.2 minutes, on this machine's 8 cores. On a clean clone of commit e4b1fb9, with those benches, it passed with both configurations at SIGNOFF PASS in 6916 s, 115 minutes, on the same 8 cores, so CI does not meet its aim of 40 minutes here. The channel configuration's spec runs took 6230 s and its four faults 676 s. The machine ran about three times slower than in the run of 14fa4c5. Bench dac at tt took 152 s in this tree and 146 s in 14fa4c5 side by side, and eight copies of one dac deck run at once took 225 to 267 s each against 130 s for one alone. signoff starts the runs in the order of the specification's rows, so bench dac's 63 runs come before top and response. Stepping the DAC's codes in one transient cut that part from 39 to 13 minutes, and top, the longest single run, then took about 52 minutes. The spec runs added up to about 810 core-minutes, led by trim at 246, response at 169, top at 157 and dac at 112, so eight cores cannot end them much sooner at this speed. The document Design failures, section CI beyond its time limit, gives the figures.
+`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. `.ci/run` starts the configurations at once and prints each log when all have ended. On a clean clone of commit 14fa4c5, before the model, logic and flow benches, it took 2351 s, 39.2 minutes, on this machine's 8 cores. On a clean clone of commit e4b1fb9, with those benches, it passed in 6916 s, and CI's own run of the next commit did not end within its 7200 s. On a clean clone of commit 5def763, where the trim procedure picks STIM before its one offset search and bench response runs the logic in Icarus, it passed with both configurations at SIGNOFF PASS in 6327 s, 105 minutes, on the same 8 cores. The channel configuration's spec runs took 5688 s and its four faults 626 s. So CI does not meet its aim of 40 minutes here. The spec runs added up to about 737 core-minutes, led by trim at 192, top at 164, dac at 124 and response at 120, and eight cores ended them within 3 % of that total divided by eight, so no order of the runs would end them much sooner. Bench top, whose deck did not change, took 164 core-minutes against 157 in the run of e4b1fb9. The document Design failures, sections CI beyond its time limit and CI beyond its time limit again, gives the figures.
 
 ## Pins
 
