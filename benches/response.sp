@@ -51,9 +51,9 @@ rtrim0 low trim0 1k
 * sensor and external leg
 * The sensor is at 0 C, balanced, until 1.2 ms, then swings by 30 K at 2 kHz about 96 C, +15 mV
 * across the bridge. Take the balanced reading after READY, since with the logic's transistors the
-* output moves by about 0.4 mV once the counter stops there. The swing starts at its zero, and the window of one period
-* begins 0.65 ms later, where the filter's time constant of 112 us leaves under 0.1 % of the step
-* in the window's mean.
+* output moves by about 0.4 mV once the counter stops there. The swing starts at its zero, and the
+* window of one period begins 0.65 ms later, where the filter's time constant of 112 us leaves under
+* 0.1 % of the step in the window's mean.
 btemperature temperature 0 v = time < 1.2m ? 0 : 96 + 30*sin(2*pi*2k*(time - 1.2m))
 xsensor posst sig negst temperature sensor_bridge
 

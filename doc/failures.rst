@@ -649,8 +649,8 @@ place of 24. At tt without mismatch it picked STIM 225 against 229, TRIM 129 as
 before, and read a trimmed offset of 16.9 uV against 18.5 uV.
 
 Bench response now runs the logic as its gate netlist in Icarus through
-ngspice's d_cosim, with the kit's flop models switching 0.3 ns after the
-clock. The readings come after READY, when the logic's counter has stopped. At
+ngspice's d_cosim. The readings come after READY, when the logic's counter
+has stopped. At
 tt it read a drop of 3.2336 dB against 3.2254 dB and a DC gain of 19.955
 against 19.964, and took 29 minutes against about 46 with the logic's 629
 transistors, each run beside one to four others. The first 100 us of the
@@ -673,6 +673,17 @@ steps, over the bench's limit of 20 nA.
 
 The runs of top and response now have a time-out of 120 minutes, since top's
 took 53 minutes here against the 60 set before.
+
+The deck of the logic in Icarus meant its flops to switch 0.3 ns after the
+clock, near the 0.45 ns at which the transistor netlist's outputs cross half
+the supply at tt, and the kit's models took a unit delay of 0.3 for it. In a
+short deck of the logic alone, bias_en crossed half the supply 0.148 ns after
+the clock edge began with that delay, 0.118 ns with none and 0.418 ns with a
+unit delay of 3, so under d_cosim the delay came out at a tenth of its
+value. The cause in the kit's models or in d_cosim was not looked for. The
+outputs move only in the steps of the wake-up, long before bench response
+reads, so the bench and the clean-clone run of 5def763 keep the delay of 0.3,
+and the deck now says what it does.
 
 A clean-clone run of 5def763 here passed in 6327 s, with the channel
 configuration's spec runs at 5688 s and its faults at 626 s. The spec runs
