@@ -1,7 +1,7 @@
 Amplifier op-amp noise in its phase-2 loop, for the estimate of the output noise
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/cds_amp.spice
+.include ../spice/cds_opamp.spice
 .param vdd=1.8
 .temp 27
 

@@ -83,6 +83,8 @@ xamplifier_one sig_one mid_one vrefd_one vrefd_one amplifier_one_drive amplifier
 + vdd vss vdd vss vss vdd vdd vss cds_amp
 vamplifier_one_voltage amplifier_one_load amplifier_one_drive dc 0 ac 0
 iamplifier_one_current 0 amplifier_one_drive dc 0 ac 0
+* AMP's wire in durtrim
+camplifier_one_wire amplifier_one_load vss 50f
 xfilter_one amplifier_one_load second_one_load vrefd_one first_one_drive first_one_load second_one_drive
 + ib_first_one ib_second_one en vdd vss vdd vss vss vdd vss vdd vss vdd vdd vss biquad
 vfirst_one_voltage first_one_load first_one_drive dc 0 ac 0
@@ -105,6 +107,8 @@ xamplifier_two sig_two mid_two vrefd_two vrefd_two amplifier_two_drive amplifier
 + vss vdd vss vdd vdd vss vdd vss cds_amp
 vamplifier_two_voltage amplifier_two_load amplifier_two_drive dc 0 ac 0
 iamplifier_two_current 0 amplifier_two_drive dc 0 ac 0
+* AMP's wire in durtrim
+camplifier_two_wire amplifier_two_load vss 50f
 rhold_amplifier_two amplifier_two_load xamplifier_two.sum 1g
 xfilter_two amplifier_two_load second_two_load vrefd_two first_two_drive first_two_load second_two_drive
 + ib_first_two ib_second_two en vss vdd vss vdd vdd vss vdd vss vss vdd vdd vss biquad
@@ -123,6 +127,14 @@ save amplifier_two_drive amplifier_two_load vamplifier_two_voltage#branch
 save first_one_drive first_one_load vfirst_one_voltage#branch second_one_drive second_one_load vsecond_one_voltage#branch
 save first_two_drive first_two_load vfirst_two_voltage#branch second_two_drive second_two_load vsecond_two_voltage#branch
 save xstimulus.xamp.tail @m.xstimulus.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat] xtrim.xamp.tail @m.xtrim.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat] xamplifier_two.xop.tail @m.xamplifier_two.xop.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat] xfilter_two.xop1.tail @m.xfilter_two.xop1.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat] xfilter_two.xop2.tail @m.xfilter_two.xop2.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+* cascode window of the amplifier op-amp in both phases
+foreach set one two
+  save xamplifier_{$set}.xop.mirror xamplifier_{$set}.xop.mirror_low xamplifier_{$set}.xop.first xamplifier_{$set}.xop.first_low
+  foreach device xloadd xloado xcascd xcasco
+    save @m.xamplifier_{$set}.xop.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  end
+end
 
 let supply = @vsupply[dc]
 let pm_stimulus_deg = 0
@@ -149,6 +161,24 @@ let headroom_second_mv = 1e3*(supply - v(xfilter_two.xop2.tail) - @m.xfilter_two
 print headroom_stimulus_mv headroom_trim_mv headroom_amplifier_mv headroom_first_mv headroom_second_mv
 let headroom_min_mv = min(min(min(headroom_stimulus_mv, headroom_trim_mv), min(headroom_amplifier_mv, headroom_first_mv)), headroom_second_mv)
 print headroom_min_mv
+
+* The loads' and cascodes' VDS less their saturation voltage, the tightest margin of the amplifier
+* op-amp at ss, 1.62 V, -40 C.
+let window_load_mv = 1e3
+let window_cascode_mv = 1e3
+foreach set one two
+  let load_mirror_mv = 1e3*(v(xamplifier_{$set}.xop.mirror_low) - @m.xamplifier_{$set}.xop.xloadd.msky130_fd_pr__nfet_01v8[vdsat])
+  let load_output_mv = 1e3*(v(xamplifier_{$set}.xop.first_low) - @m.xamplifier_{$set}.xop.xloado.msky130_fd_pr__nfet_01v8[vdsat])
+  let cascode_mirror_mv = 1e3*(v(xamplifier_{$set}.xop.mirror) - v(xamplifier_{$set}.xop.mirror_low) - @m.xamplifier_{$set}.xop.xcascd.msky130_fd_pr__nfet_01v8[vdsat])
+  let cascode_output_mv = 1e3*(v(xamplifier_{$set}.xop.first) - v(xamplifier_{$set}.xop.first_low) - @m.xamplifier_{$set}.xop.xcasco.msky130_fd_pr__nfet_01v8[vdsat])
+  echo "window_load_mirror_{$set}_mv = $&load_mirror_mv"
+  echo "window_load_output_{$set}_mv = $&load_output_mv"
+  echo "window_cascode_mirror_{$set}_mv = $&cascode_mirror_mv"
+  echo "window_cascode_output_{$set}_mv = $&cascode_output_mv"
+  let window_load_mv = min(window_load_mv, min(load_mirror_mv, load_output_mv))
+  let window_cascode_mv = min(window_cascode_mv, min(cascode_mirror_mv, cascode_output_mv))
+end
+print window_load_mv window_cascode_mv
 
 * A case is the loop times 1000 plus the DAC code: 1 stimulus, 2 trim, 3 and 4 the amplifier
 * in its two phases, 5 to 8 the filter's first and second op-amp in phases 1 and 2.
@@ -216,12 +246,18 @@ foreach case 1001 1031 1032 1064 1096 1128 1160 1192 1224 1255 2000 2255 3000 40
   meas ac crossing_phase find phase when magnitude=1 fall=1
   let above = 2*crossing
   meas ac peak_above max magnitude from=$&above to=1e9
-  let margin = 180 + crossing_phase - phase[0]
+  * Refer the margin to the multiple of 180 degrees nearest the phase at 10 Hz, not to that phase
+  * itself. A hold resistor and the summing node's capacitance put a pole near 55 Hz, which turns
+  * the phase-2 amplifier's phase by about 10 degrees at 10 Hz and nothing at the crossing.
+  let low_phase = phase[0]
+  let reference_phase = 180*floor(low_phase/180 + 0.5)
+  let margin = 180 + crossing_phase - reference_phase
   let low_gain_db = 20*log10(magnitude[0])
   echo "pm_{$name}_{$&code}_deg = $&margin"
   echo "crossing_{$name}_{$&code}_hz = $&crossing"
   echo "peak_above_crossing_{$name}_{$&code} = $&peak_above"
   echo "low_gain_{$name}_{$&code}_db = $&low_gain_db"
+  echo "low_phase_{$name}_{$&code}_deg = $&low_phase"
 
   * a loop gain that rises back to 1 above its crossing counts as no margin
   if peak_above ge 1

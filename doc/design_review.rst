@@ -102,7 +102,13 @@ findings name their own run.
        at codes 1, 31, 32 and every thermometer boundary to 255.
      - Bench stability at every corner prints the margin at codes 1, 31, 32,
        64, 96, 128, 160, 192, 224 and 255, and pm_stimulus_deg as the lowest.
-       The lowest margin was at code 32 at every corner: 89 degrees at tt, 87 at ss_cold and 83 at ff_hot, against 112 to 116 at code 1 and 101 to 111 at code 255.
+       The lowest margin was at code 32 at every corner: 59.6 degrees at
+       tt, 59.2 at ss_cold and 55.4 at ff_hot, against 85 to 86 at code 1
+       and 72 to 84 at code 255, from bench stability run alone with
+       ``signoff sim`` on the schematic. The servo's phase at 10 Hz is
+       already 25 to 30 degrees past its DC value, from the op-amp's
+       dominant pole, so the margins of 83 to 89 degrees read before A1
+       below were about 30 degrees high.
    * - 10
      - READY stays high after a change of TRIM or STIM, so a tester that waits
        on READY reads a stale output, and the search drifts to a wrong code.
@@ -182,3 +188,87 @@ column come from the sign-off run of ``.ci/run`` on a clean clone of commit
        301.2 us and wakes them again, at every corner. READY rose at
        clock edge 190, 0.949 ms after the second rise, at every corner,
        with no wrong step of the sequence.
+
+The amplifier's own op-amp
+--------------------------
+
+The op-amp that row 13 gave the amplifier, cds_opamp, changed the
+architecture, so it had a review of its own by a reviewer who had no part in
+it. The reviewer read the netlists, the plan and the recorded runs, and worked
+by hand the headroom at the two extreme corners, the start-up of the cascode
+bias and of the op-amp from power-down, the power-down current, the stability
+in both phases with the real loads, the charge injection of the autozero
+switch and its dummies, and the current and gain budgets. The review found no
+serious fault and the six minor findings below. Its tightest case was the
+mirror loads' VDS at ss_cold. The figures in the last column come from bench
+stability, run alone with ``signoff sim`` at each corner on the schematic,
+unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 25 33
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+   * - A1
+     - Bench stability took each margin from the loop's phase at 10 Hz. In
+       phase 2 the 1 Gohm hold resistor and the summing node's capacitance
+       put a pole near 55 Hz, which has already turned the phase at 10 Hz,
+       so the phase-2 margin read about 10 degrees high.
+     - minor
+     - The bench now refers each margin to the multiple of 180 degrees
+       nearest the phase at 10 Hz and prints that phase.
+     - Bench stability at tt reads the phase-2 margin at 91.6 degrees with
+       the phase at 10 Hz at -9.8 degrees, against 101.4 degrees before.
+       Phase 1 still sets pm_amplifier. The same change lowered the stimulus
+       servo's margin by about 30 degrees, as row 9 says.
+   * - A2
+     - At 125 C the summing node's n+ junctions leak about 68 pA out and its
+       p+ junctions about 71 pA in. The net is small only because the two
+       cancel, and either alone would be 1.75 mV at AMP.
+     - minor
+     - The leakage budget is taken as a net one. Shared diffusions between
+       the switch and its dummy would cut the drawn junctions when the
+       amplifier is laid out.
+     - Bench trim reads the trimmed offset at 125 C at every corner. The
+       bench does not print the summing node's leakage.
+   * - A3
+     - The op-amp's open-loop gain at ff_hot is 79.6 dB, under the plan's
+       80 dB budget, which then costs 0.30 % of gain alone.
+     - minor
+     - The budget takes the measured figure. The gain rows have room for it.
+     - Bench stability at ff_hot prints 79.7 dB in phase 1 and 79.6 dB in
+       phase 2, and bench top at ff_hot reads the channel gain.
+   * - A4
+     - The autozero switch's comment named ss, 1.62 V and -40 C as its worst
+       case, while mobility makes 125 C the likelier one, and no bench had
+       run that crossing.
+     - minor
+     - The comment now gives about 2 kohm at ss and 1.62 V at both
+       temperatures, and bench stability was run once at ss, 1.62 V and
+       125 C.
+     - Bench stability at ss, 1.62 V and 125 C read the phase-1 margin at
+       74.5 degrees, against 75.6 at ss_cold, 73.9 at tt and 70.0 at
+       ff_hot, so ff_hot stays the worst case.
+   * - A5
+     - No bench printed the cascode window of the op-amp, the VDS of its
+       loads and cascodes less their saturation voltage, which the review
+       put at 20 to 40 mV at ss_cold by hand.
+     - minor
+     - Bench stability prints the window of each load and cascode in both
+       phases, and the smallest of each kind.
+     - The smallest load window was 69.0 mV at tt, 64.8 mV at ss_cold and
+       77.2 mV at ff_hot, and the smallest cascode window 196.5 mV, at
+       ff_hot.
+   * - A6
+     - Bench stability left out the 50 fF of wire that durtrim puts on AMP,
+       worth about 1 degree in phase 1.
+     - minor
+     - Both amplifier copies in bench stability carry the 50 fF on their
+       load side.
+     - The phase-1 margin read 73.9 degrees at tt and 70.0 at ff_hot,
+       against 74.8 and 70.8 before. About 0.4 degrees of each fall come
+       from the reference phase of A1 and the rest from the wire.
