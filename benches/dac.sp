@@ -19,15 +19,32 @@ rsource vdd iref 20meg
 venable en 0 {vdd}
 
 * code inputs
-* STIM counts up one code every 4 us, bit k a square wave of period 2^(k+1) x 4 us with 10 ns edges.
-vstim0 stim0 0 pulse(0 {vdd} 4u 10n 10n 3.99u 8u)
-vstim1 stim1 0 pulse(0 {vdd} 8u 10n 10n 7.99u 16u)
-vstim2 stim2 0 pulse(0 {vdd} 16u 10n 10n 15.99u 32u)
-vstim3 stim3 0 pulse(0 {vdd} 32u 10n 10n 31.99u 64u)
-vstim4 stim4 0 pulse(0 {vdd} 64u 10n 10n 63.99u 128u)
-vstim5 stim5 0 pulse(0 {vdd} 128u 10n 10n 127.99u 256u)
-vstim6 stim6 0 pulse(0 {vdd} 256u 10n 10n 255.99u 512u)
-vstim7 stim7 0 pulse(0 {vdd} 512u 10n 10n 511.99u 1024u)
+* The codes step up in 5 us slots, from code 0 at the operating point at time 0. Code 0 holds one
+* slot, code 1 eight, codes 2 to 7 four each, codes 8 to 31 two each and the rest one each, since
+* the servo comes off the rail at code 1 and settles slowest at the lowest currents. Each bit moves
+* in a 10 ns ramp at the start of a slot. The sources depend on time alone, since bits that follow
+* a node made the operating point at ss_cold fall back to source stepping.
+.param slot=5u
+.func code_at(s) = {s < 1 ? 0 : s < 9 ? 1 : s < 33 ? 2 + floor((s - 9)/4) : s < 81 ? 8 + floor((s - 33)/2) : min(s - 49, 255)}
+.func bit(n, k) = {floor(n/2^k) - 2*floor(n/2^(k + 1))}
+.func level(t, k) = {bit(code_at(floor(t/slot) - 1), k) + (bit(code_at(floor(t/slot)), k) - bit(code_at(floor(t/slot) - 1), k))*min(1, (t - slot*floor(t/slot))/10n)}
+
+* vfull lifts every bit to VDD for the power-down operating point, where time is 0 and the code 0.
+vfull full 0 0
+bstim0 stim0 full v = {vdd}*level(time, 0)
+bstim1 stim1 full v = {vdd}*level(time, 1)
+bstim2 stim2 full v = {vdd}*level(time, 2)
+bstim3 stim3 full v = {vdd}*level(time, 3)
+bstim4 stim4 full v = {vdd}*level(time, 4)
+bstim5 stim5 full v = {vdd}*level(time, 5)
+bstim6 stim6 full v = {vdd}*level(time, 6)
+bstim7 stim7 full v = {vdd}*level(time, 7)
+
+* slot boundaries
+* The code sources set no breakpoints, so this source sets one at every slot boundary. Each reading
+* is then a time point of its own, the last of its code before the next code's edge.
+vslot slot_mark 0 pwl(0 0 {slot} 1) r=0
+rslot slot_mark 0 1k
 
 * code probe for the bench's own check
 bcode stim_code 0 v = (v(stim0) + 2*v(stim1) + 4*v(stim2) + 8*v(stim3) + 16*v(stim4) + 32*v(stim5) + 64*v(stim6) + 128*v(stim7))/{vdd}
@@ -59,10 +76,16 @@ xsensor top sig vss temperature sensor_bridge
 * operating points skip it and start with gmin stepping. Keep gmin stepping, since source stepping
 * failed at 39 codes of ss_cold sample 8, and ngspice's transient op then stopped 10 us in with the
 * servo still off.
-* Step the codes in one transient rather than taking an operating point at each. Under signoff's
-* HSPICE compatibility mode every operating point starts cold and takes about 900 Newton iterations,
-* where a code step settles in about 150. The codes below 8 are still operating points.
 .option noopiter
+
+* Under signoff's HSPICE compatibility mode every operating point starts cold and takes about 900
+* Newton iterations, so only code 0 and the power-down are operating points. The transient only
+* carries the solution from each code to the next, and only the settled end of each code is read.
+* Backward Euler (maxord 1) with the truncation error left unchecked (trtol 1000) takes steps of up
+* to 2 us, which damp a code's step in five time points, where the default tolerances follow the
+* servo's ringing in 25 or more. No reading depends on the path to it, and each must have moved by
+* less than 20 nA over its last microsecond.
+.option maxord=1 trtol=1000
 
 .control
 set num_threads=1
@@ -71,82 +94,68 @@ save vposst#branch xdac.gate stim_code
 * Create every variable before the first analysis, so that it outlives the analyses' plots.
 let supply = @vsupply[dc]
 let code = 0
-let rest = 0
-let bit = 0
-let level = 0
-let current = 0
-let late = 0
+let index = 0
+let last = 0
 let applied = 0
-let early = 0
+let following = 0
+let current = 0
 let settling = 0
 let worst_settling = 0
 let settling_na = 0
 let posst_code0_na = 0
 let posst_code1_na = 0
 
-* codes 8 to 255
-* The count starts at code 0, and the readings start at code 8. The 200 ns step limit keeps the
-* settling tail resolved. Each reading is the last point of the even 200 ns grid before the next
-* code's edges, and the point 1 us earlier shows that the servo has settled.
-tran 200n 1024u
+* all codes
+* Each reading is the point on the 1 us grid at the end of its code's last slot, and the point
+* 1 us earlier shows that the servo has settled.
+tran 1u 1525u 0 2u
 linearize vposst#branch stim_code
 let currents = vposst#branch
 let codes = stim_code
-let code = 8
-while code < 256
-  let late = 20*(code + 1) - 1
-  let early = late - 5
-  let current = currents[late]
-  let applied = codes[late]
-  if abs(applied - code) gt 0.01
-    echo "error: the code inputs read $&applied at code $&code"
-    quit 1
+let last = length(codes) - 1
+
+* read each code where the probe steps to the next
+while index le last
+  let applied = codes[index]
+  if index lt last
+    let following = codes[index + 1]
+  else
+    let following = applied + 1
   end
-  let settling = abs(current - currents[early])
-  if settling gt worst_settling
-    let worst_settling = settling
+  if abs(following - applied) gt 0.5
+    if abs(applied - code) gt 0.01
+      echo "error: the code inputs read $&applied at the end of code $&code"
+      quit 1
+    end
+    let current = currents[index]
+    let settling = abs(current - currents[index - 1])
+    if settling gt worst_settling
+      let worst_settling = settling
+    end
+    echo "stim_point $&code $&current"
+    if code eq 0
+      let posst_code0_na = current*1e9
+    end
+    if code eq 1
+      let posst_code1_na = current*1e9
+    end
+    let code = code + 1
   end
-  echo "stim_point $&code $&current"
-  let code = code + 1
+  let index = index + 1
+end
+if code ne 256
+  echo "error: the transient read $&code of the 256 codes"
+  quit 1
 end
 let settling_na = worst_settling*1e9
 if worst_settling gt 20e-9
   echo "error: the excitation moved $&settling_na nA in the last microsecond of a code, over 0.01 LSB"
   quit 1
 end
-
-* codes 0 to 7
-* Take these as operating points, since at 2 to 6 uA the servo needs more than a code's 4 us to
-* come off the rail that it sits on at code 0.
-let code = 0
-while code < 8
-  let rest = code
-  let bit = 0
-  while bit < 8
-    let level = supply*(rest - 2*floor(rest/2))
-    alter vstim$&bit pulse = [ $&level $&level 0 10n 10n 1u 2u ]
-    let rest = floor(rest/2)
-    let bit = bit + 1
-  end
-  op
-  let current = i(vposst)
-  echo "stim_point $&code $&current"
-  if code eq 0
-    let posst_code0_na = current*1e9
-  end
-  if code eq 1
-    let posst_code1_na = current*1e9
-  end
-  let code = code + 1
-end
 print posst_code0_na posst_code1_na settling_na
 
 * power-down at code 255, with the reference source off as the chip turns it off
-let bit = 0
-while bit < 8
-  alter vstim$&bit pulse = [ $&supply $&supply 0 10n 10n 1u 2u ]
-  let bit = bit + 1
-end
+alter vfull dc = $&supply
 alter venable dc = 0
 alter ireference dc = 0
 op
