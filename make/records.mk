@@ -64,7 +64,7 @@ $(PLOT_PYTHON):
 	python3 -m venv $(PLOT_VENV)
 	$(PLOT_VENV)/bin/pip install matplotlib==$(PLOT_MATPLOTLIB)
 
-# transistor runs at tt without mismatch, about two minutes and one minute
+# transistor runs at tt without mismatch, about ten seconds each
 $(PLOT_DAC_LOG): benches/dac.sp benches/linearity.tcl $(RECORD_BLOCKS)
 	signoff sim $(CONFIG) dac --corner tt --samples 0 -j 1 --out $(PLOT_BUILD)/dac
 

@@ -66,8 +66,8 @@ At the typical corner without mismatch, the bridge gave 169.8 uV/K at STIM 255 a
 
 | Bench | What it runs |
 |---|---|
-| dac | settled current of the stimulus DAC, mirror, bridge and decoders at each of the 256 STIM codes, codes 8 to 255 stepped every 4 us in one transient and codes 0 to 7 as operating points, with DNL and INL from `benches/linearity.tcl` |
-| vref | operating point of the trim DAC and decoders at each of the 256 TRIM codes |
+| dac | settled current of the stimulus DAC, mirror, bridge and decoders at each of the 256 STIM codes, stepped up in one backward-Euler transient from the operating point at code 0, 5 us a code and longer below code 32, with DNL and INL from `benches/linearity.tcl` |
+| vref | settled output of the trim DAC and decoders at each of the 256 TRIM codes, stepped up every 4 us in one backward-Euler transient from the operating point at code 0 |
 | trim | the production trim procedure in `trim/trim.tcl`, run by `trim/bench.tcl` against one ngspice process that keeps its mismatch draw, then the trimmed offset at the four corners of temperature and supply and the trim range, about 17 simulated readings a run |
 | top | the whole channel from power-down: the sensor at 96 C (+15 mV across the bridge) until 1.2 ms, then at 0 C (balanced) until 2.2 ms |
 | response | the whole channel with the logic as its gate netlist in Icarus through ngspice's d_cosim: balanced until 1.2 ms, then a 30 K swing at 2 kHz about 96 C, with the DC gain and the 2 kHz gain from the samples at the end of φ2 over one period |
@@ -92,7 +92,7 @@ On a fresh machine these two commands do all the set-up, each building what it n
 | Command | What it does |
 |---|---|
 | `make top` | Builds the logic netlist, the bench clock and the ladder core layout, and runs the whole channel at the typical corner: wake-up from power-down with the sensor at 96 C (+15 mV across the bridge), then balanced. It prints the reading, the settling error 1 ms after wake-up and the gain. |
-| `make test` | Builds what the tests need and runs the unit tests of the trim procedure, its bench driver, the logic's SPICE writing, the flow's report reader, the model bench's measures, the noise estimate, the linearity and response measures and the bench clock, and the Icarus bench of the logic. |
+| `make test` | Builds what the tests need and runs the unit tests of the trim procedure, its bench driver, the logic's SPICE writing, the flow's report reader, the model bench's measures, the noise estimate, the linearity and response measures, the readings of the dac and vref benches and the bench clock, and the Icarus bench of the logic. |
 
 Other targets serve the design work:
 
