@@ -1,4 +1,4 @@
-* The logic as its gate netlist in Icarus, for bench response
+* The logic as its gate netlist in Icarus, for benches top and response
 * The inputs switch at half the supply and the outputs ramp in 0.2 ns. The kit's flop models get a
 * unit delay of 0.3, which d_cosim plays as 0.03 ns, so an output crosses half the supply about
 * 0.1 ns after the clock against 0.45 ns on transistors at tt. The outputs move only in the steps

@@ -5,8 +5,7 @@ Whole channel: DC gain and response to a 2 kHz bridge signal
 .include spice/cds_amp.spice
 .include spice/biquad.spice
 .include spice/durtrim.spice
-* The logic runs as its gate netlist in Icarus. Its counter has stopped before the readings, and
-* its transistors, held in top, rewake and current, made this bench 1.6 times as long.
+* The logic runs as its gate netlist in Icarus, as in bench top.
 .include benches/logic_cosim.sp
 .include build/benches/clock.spice
 .include benches/sensor.sp
@@ -49,12 +48,12 @@ rtrim1 low trim1 1k
 rtrim0 low trim0 1k
 
 * sensor and external leg
-* The sensor is at 0 C, balanced, until 1.2 ms, then swings by 30 K at 2 kHz about 96 C, +15 mV
-* across the bridge. Take the balanced reading after READY, since with the logic's transistors the
-* output moves by about 0.4 mV once the counter stops there. The swing starts at its zero, and the
-* window of one period begins 0.65 ms later, where the filter's time constant of 112 us leaves under
-* 0.1 % of the step in the window's mean.
-btemperature temperature 0 v = time < 1.2m ? 0 : 96 + 30*sin(2*pi*2k*(time - 1.2m))
+* The sensor is at 0 C, balanced, until 0.4 ms, then swings by 30 K at 2 kHz about 96 C, +15 mV
+* across the bridge. The balanced reading comes before READY, while the amplifier's offset still
+* moves by about 0.1 mV, which is 0.03 % of the swing's mean and 0.003 dB of the drop. The swing
+* starts at its zero, and the window of one period begins 0.65 ms later, where the filter's time
+* constant of 112 us leaves under 0.1 % of the step in the window's mean.
+btemperature temperature 0 v = time < 0.4m ? 0 : 96 + 30*sin(2*pi*2k*(time - 0.4m))
 xsensor posst sig negst temperature sensor_bridge
 
 xdut vdd 0 en clk stim7 stim6 stim5 stim4 stim3 stim2 stim1 stim0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
@@ -66,7 +65,7 @@ cload out 0 1p
 .control
 set num_threads=1
 save v(out) v(vrefd) v(sig) v(xdut.mid)
-tran 50n 2.35m
+tran 50n 1.55m
 
 let output = v(out) - v(vrefd)
 let bridge = v(sig) - v(xdut.mid)
@@ -79,7 +78,7 @@ let step = time[1] - time[0]
 let stride = floor(5e-6/step + 0.5)
 
 * balanced means over the last ten clock periods before the swing
-let first = floor(1154.95e-6/step + 0.5)
+let first = floor(354.95e-6/step + 0.5)
 let out_balanced = 0
 let bridge_balanced = 0
 let k = 0
@@ -91,7 +90,7 @@ while k < 10
 end
 
 * means and 2 kHz components over one period of the swing, 0.65 ms after it starts
-let first = floor(1849.95e-6/step + 0.5)
+let first = floor(1049.95e-6/step + 0.5)
 let count = 100
 let out_sum = 0
 let bridge_sum = 0

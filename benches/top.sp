@@ -5,7 +5,9 @@ Whole channel from power-down: wake-up settling and untrimmed gain
 .include spice/cds_amp.spice
 .include spice/biquad.spice
 .include spice/durtrim.spice
-.include build/logic/durtrim_logic.spice
+* The logic runs as its gate netlist in Icarus. With its transistors at the default tolerances
+* the output wandered by up to 1.5 mV, an error of the solver that the gate netlist does not make.
+.include benches/logic_cosim.sp
 .include build/benches/clock.spice
 .include benches/sensor.sp
 

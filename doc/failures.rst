@@ -560,6 +560,68 @@ loading was ruled out above, so the remaining paths are the logic's output
 lines and the solver's steps, which the counter's switching changes. Bench top
 keeps the logic's transistors so that its settling error holds the step.
 
+A later set of runs found the step to be an error of the simulation. A deck
+of bench top's netlists at tt, balanced throughout, ran to 1.4 ms and printed
+OUT - VREFD at the end of phase 2. The table gives it in mV at 0.9 ms, before
+READY, and at 1.0 and 1.4 ms, after it, with each run's analysis time. The
+runs shared the machine with other work, so their times compare only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic
+     - Options
+     - 0.9 ms
+     - 1.0 ms
+     - 1.4 ms
+     - Time (s)
+   * - transistors
+     - defaults, 50 ns step limit
+     - -3.514
+     - -3.544
+     - -2.772
+     - 948
+   * - transistors
+     - defaults, 500 ns step limit
+     - -4.130
+     - -4.157
+     - -3.334
+     - 967
+   * - transistors
+     - reltol 1e-4, chgtol 1e-16
+     - -3.307
+     - -3.305
+     - -3.304
+     - 5971
+   * - gate netlist in d_cosim
+     - defaults, 50 ns step limit
+     - -3.288
+     - -3.292
+     - -3.286
+     - 417
+   * - gate netlist in d_cosim
+     - reltol 1e-4, chgtol 1e-16
+     - -3.304
+     - -3.304
+     - -3.303
+     - 3223
+
+With the logic's transistors at the default tolerances the output wandered by
+up to 1.5 mV with the step limit alone, and moved by 0.7 mV when the counter
+stopped. At the trim circuit's reltol and chgtol it stayed within 4 uV from
+0.8 ms on, with no step at READY, and it agreed with the gate netlist under
+d_cosim at the same tolerances within 3 uV. So the logic's transistors add
+nothing real to the output. Their switching at every clock edge changes the
+solver's steps, and at the default reltol each step leaves charge on the
+biquad's floating summing nodes, as the note on trim readings at the default
+tolerance found on the amplifier's. The gate netlist under d_cosim at the
+default tolerances came within 13 uV of the tight runs, and the tight
+tolerances cost six to eight times the run time. Benches top and response
+therefore run the logic under d_cosim at the default tolerances. Bench
+current keeps the logic's transistors, since it reads the supply currents,
+which include the logic's own, and no output. Bench rewake holds only the
+sequencer's transistors and reads the clock edge of READY.
+
 Model bench chain at 40 Newton iterations a step
 ------------------------------------------------
 

@@ -27,7 +27,7 @@ $(LOGIC_CELL_PORTS): $(LOGIC_CELLS) scripts/cell_ports.tcl
 $(LOGIC_SPICE): $(LOGIC_NETLIST) $(LOGIC_CELL_PORTS) scripts/logic_spice.tcl
 	yosys -q -l $(LOGIC_BUILD)/spice.log -c scripts/logic_spice.tcl -- $(LOGIC_CELL_PORTS) $(LOGIC_NETLIST) $@
 
-# the gate netlist for ngspice's d_cosim, which bench response holds
+# the gate netlist for ngspice's d_cosim, which benches top and response hold
 $(LOGIC_COSIM): $(LOGIC_NETLIST) benches/logic_cosim.sv
 	iverilog -g2012 -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#0.3 -s durtrim_logic_cosim -o $@ \
 		benches/logic_cosim.sv $(LOGIC_NETLIST) $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v

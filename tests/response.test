@@ -61,7 +61,7 @@ test known-drop {the drop is 20 log10(20/14) dB} -body {
 } -result 1
 
 test known-edge {the samples fall at the end of phase 2, with the clock low} -body {
-    list [near [dict get $known out_balanced] -2.3e-3 1e-9] [near [dict get $known last_sample_us] 2344.95 1e-6]
+    list [near [dict get $known out_balanced] -2.3e-3 1e-9] [near [dict get $known last_sample_us] 1544.95 1e-6]
 } -result {1 1}
 
 test known-peak {the bridge swing is 30 K of 156.25 uV/K} -body {
