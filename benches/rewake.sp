@@ -31,7 +31,9 @@ cready ready 0 20f
 .control
 set num_threads=1
 save v(bias_en) v(amp_run) v(filt_run) v(ready)
-tran 50n 1300u
+* The step limit is 1 us, since the outputs move only at clock edges, where the clock's own
+* breakpoints hold the steps short.
+tran 50n 1300u 0 1u
 
 * Edge n of a wake is the nth rising clock edge after EN rises, at 5 n us after the
 * edge before EN, 10 us for the first wake and 320 us for the second.
