@@ -123,7 +123,8 @@ except the model, logic and flow rows, which come from ``signoff sim`` runs of t
 tree. The benches dac, vref, trim, top and response hold the ladder core as extracted from its
 layout. Every other block is its schematic. Since the run of e4b1fb9, bench response holds the
 logic as its gate netlist in Icarus through ngspice's d_cosim, and every other bench that holds the
-logic holds its transistors. Rows with samples hold 20 mismatch seeds at each of
+logic holds its transistors. Bench top has held the gate netlist as well since its settling error
+was found to hold an error of the solver, and the README gives the figures of that later run. Rows with samples hold 20 mismatch seeds at each of
 their corners. The margin is the distance from the worst figure to the nearer limit. The later
 clean-clone run of e4b1fb9 met every row as well, and the README lists its figures. Several rows
 moved between the two runs. In between, the logic was synthesised again and its netlist written by

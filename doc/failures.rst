@@ -759,3 +759,129 @@ can bring it down, and the largest parts left are the trim readings, each an
 operating point of about 2200 gmin-stepping iterations and one clock period
 whose edge takes about 400 time steps, and bench top with the logic's
 transistors.
+
+Sign-off work cut
+-----------------
+
+A clean clone of d7866ea here, an 8-core machine, ran ``signoff run
+signoff/durtrim.toml`` with SIGNOFF PASS. Its spec runs took 2474 s and its
+faults 338 s, and the spec runs added up to 321 core-minutes, where the same
+work had taken about 283 on the machine of that commit's own CI run. The table
+gives each bench's share, from the times of its run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+     - Longest run (min)
+   * - top
+     - 3
+     - 97.5
+     - 32.7 (ff_hot)
+   * - trim
+     - 23
+     - 70.9
+     - 5.0
+   * - response
+     - 3
+     - 52.3
+     - 17.7
+   * - dac
+     - 63
+     - 44.0
+     - 0.9
+   * - vref
+     - 60
+     - 30.9
+     - 0.6
+   * - rewake, model, stability, current, flow, logic
+     - 12
+     - 25.4
+     - 2.7
+
+Each change below was timed against the old deck run beside it on the same
+machine at the same time, since the machine was shared and single runs alone
+moved by a fifth with its load.
+
+Benches dac and vref now step every code in one transient from the operating
+point at code 0. The transient uses backward Euler with the truncation error
+left unchecked (maxord 1, trtol 1000), so each step acts as an operating point
+that starts warm from the last code, and a code settles in five to seven time
+points where the default tolerances followed the servo's ringing in 25 or
+more. Only the settled end of each code is read, at a breakpoint that a PWL
+source sets at the end of its slot, and the code sources depend on time
+alone. Bench dac holds code 1 for 40 us and codes 2 to 7 for 20 us, since the
+servo comes off the rail there, and keeps its check that a code's current
+moved by less than 20 nA in its last microsecond. Bench vref gains the same
+check at 3 uV and prints it as settling_uv. With 2 us slots both benches fail
+their checks, at 245 nA and 22 uV, as they should. The tests
+``tests/dac_bench.test`` and ``tests/vref_bench.test`` run each bench's sources
+and control block on known circuits. A run at tt took 7.5 s against 37.6 s in
+bench dac and 7.0 s against 34.2 s in bench vref, and ss_cold sample 5 of bench
+vref 7.1 s against 56.1 s. Over all 63 runs of bench dac no code's current
+moved by more than 1 nA, one unit of the printed sixth digit, and over all 60
+runs of bench vref min_step_uv moved by at most 0.0007 uV. A run of bench dac
+at ss_cold with reltol 1e-5 and 10 us slots agreed with the new deck within
+0.4 nA at codes 2 to 255, and with the old one within 1.9 nA.
+
+Bench top runs the logic as its gate netlist under d_cosim, for the reason in
+the note on the output step when the wake-up counter stops. Its run at tt took
+894 s of one core against about 1940 s with the logic's transistors. It read a
+settling error of 0.027 % and a gain of 19.971, and the same deck at reltol
+1e-4 and chgtol 1e-16 read 0.032 % and 19.967 in 795,925 time steps against
+151,037. The old deck's 0.251 % and 19.960 held the solver's error. Bench
+response now starts its swing at 0.4 ms and ends at 1.55 ms instead of 2.35 ms,
+and takes its balanced reading from 0.355 to 0.4 ms, before READY, where the
+amplifier's offset still moves by about 0.1 mV. That is 0.03 % of the swing's
+mean level and 0.003 dB of the drop. At tt it read a drop of 3.2344 dB against
+3.2342 dB from the long deck with the same netlists, and took 617 s against
+940 s beside it. Bench rewake takes steps of up to 1 us between clock edges,
+and at tt read the same edges in 157 s against 216 s beside the old deck.
+
+These were tried and dropped, each at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Bench
+     - Effect
+   * - step limit 500 ns
+     - top with d_cosim
+     - gain 19.935 against 19.971, AMP's gain 20.375 against 19.966
+   * - step limit 500 ns
+     - model, the transistor chain
+     - 13 % faster, channel gain 19.974 against 19.943
+   * - step limit 200 ns
+     - top with d_cosim
+     - 8 % faster, gain 19.993 against 19.971, over a tenth of the gain row's margin
+   * - step limit 200 ns
+     - response
+     - drop 3.2386 dB against 3.2342 dB, 12 % faster
+   * - clock edges of 5 ns
+     - the first 200 us of response
+     - as many time steps, no faster
+   * - ``option bypass=1``
+     - the first 200 us of response
+     - no faster
+   * - no unit delay in the logic's cell models
+     - the first 200 us of response
+     - as many time steps
+   * - the logic's clock held low once READY is high
+     - response
+     - as many time steps, 160,026 against 160,028
+   * - reltol 1e-4 and chgtol 1e-16
+     - the first 200 us of response
+     - five times the time steps and four times the run time
+
+The clock edges are not where the gate netlist's cost lies. A deck of the
+first 200 us of bench response with ideal sources in place of the logic's
+outputs took 7347 time steps, and the same deck with one XSPICE ADC bridge on
+VDD, driving nothing, took 11,022. So any XSPICE instance in the circuit costs
+about half as many time steps again, whether or not it sees an event. The
+gate netlist under d_cosim still costs less than the logic's transistors,
+about a third of the time per step, and it is the only way here to run the
+logic in the whole channel without the solver's error.
+

@@ -14,7 +14,7 @@ durtrim is a duty-cycled resistive temperature-sensor channel, a hard macro on S
  IREF ─► bias        CLK ─► clockgen (φ1, φ2)        EN ─► logic ─► READY
 ```
 
-The circuits are hand-written SPICE in `spice/`, one block a file. The logic is the SystemVerilog module durtrim_logic in `rtl/`, which holds the wake-up sequencer and instantiates the module durtrim_decoders for the two thermometer decoders. Yosys synthesises both to sky130_fd_sc_hd cells, keeps the decoders as a module of their own, and writes them with its `write_spice` as two SPICE subcircuits of the kit's cell transistors. Every bench that needs the logic simulates durtrim_logic on transistors, except response, which runs the same gate netlist in Icarus through ngspice's d_cosim, and the DAC, trim and stability benches hold durtrim_decoders alone. `scripts/cell_ports.tcl` gives Yosys each cell's pins in the order of the kit's SPICE library, and `scripts/logic_spice.tcl` ties the cells' supply pins to the subcircuits' vdd and vss. The timed real-number model of the whole channel is `model/durtrim_model.sv`, and the reference manual is `doc/datasheet.rst`. The design and its budgets follow the durtrim architecture. The review of that plan is in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures.rst`.
+The circuits are hand-written SPICE in `spice/`, one block a file. The logic is the SystemVerilog module durtrim_logic in `rtl/`, which holds the wake-up sequencer and instantiates the module durtrim_decoders for the two thermometer decoders. Yosys synthesises both to sky130_fd_sc_hd cells, keeps the decoders as a module of their own, and writes them with its `write_spice` as two SPICE subcircuits of the kit's cell transistors. Benches top and response run the logic's gate netlist in Icarus through ngspice's d_cosim, benches current and rewake simulate durtrim_logic on transistors, and the DAC, trim and stability benches hold durtrim_decoders alone. `scripts/cell_ports.tcl` gives Yosys each cell's pins in the order of the kit's SPICE library, and `scripts/logic_spice.tcl` ties the cells' supply pins to the subcircuits' vdd and vss. The timed real-number model of the whole channel is `model/durtrim_model.sv`, and the reference manual is `doc/datasheet.rst`. The design and its budgets follow the durtrim architecture. The review of that plan is in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures.rst`.
 
 The stimulus DAC's ladder core, dac_core, is also drawn. `layout/dac_core.tcl` draws it in Magic from the kit's device generators, its own configuration `signoff/dac_core.toml` judges its DRC, LVS and INL on the extracted layout, and the channel benches simulate its extracted netlist. Its floorplan and sign-off figures are in the document Ladder core layout.
 
@@ -69,8 +69,8 @@ At the typical corner without mismatch, the bridge gave 169.8 uV/K at STIM 255 a
 | dac | settled current of the stimulus DAC, mirror, bridge and decoders at each of the 256 STIM codes, stepped up in one backward-Euler transient from the operating point at code 0, 5 us a code and longer below code 32, with DNL and INL from `benches/linearity.tcl` |
 | vref | settled output of the trim DAC and decoders at each of the 256 TRIM codes, stepped up every 4 us in one backward-Euler transient from the operating point at code 0 |
 | trim | the production trim procedure in `trim/trim.tcl`, run by `trim/bench.tcl` against one ngspice process that keeps its mismatch draw, then the trimmed offset at the four corners of temperature and supply and the trim range, about 17 simulated readings a run |
-| top | the whole channel from power-down: the sensor at 96 C (+15 mV across the bridge) until 1.2 ms, then at 0 C (balanced) until 2.2 ms |
-| response | the whole channel with the logic as its gate netlist in Icarus through ngspice's d_cosim: balanced until 1.2 ms, then a 30 K swing at 2 kHz about 96 C, with the DC gain and the 2 kHz gain from the samples at the end of φ2 over one period |
+| top | the whole channel from power-down with the logic as its gate netlist in Icarus through ngspice's d_cosim: the sensor at 96 C (+15 mV across the bridge) until 1.2 ms, then at 0 C (balanced) until 2.2 ms |
+| response | the whole channel with the logic as its gate netlist in Icarus through ngspice's d_cosim: balanced until 0.4 ms, then a 30 K swing at 2 kHz about 96 C, read from 1.05 ms, with the DC gain and the 2 kHz gain from the samples at the end of φ2 over one period |
 | current | the whole channel at STIM = 255, then in power-down |
 | stability | loop gain of every feedback loop by Middlebrook's injection, with the switches held in each phase |
 | rewake | the sequencer's cell transistors, woken, with EN dropped during the wake-up and raised again |
