@@ -7,20 +7,22 @@
 .include sensor.sp
 
 * supply, reference and clock
-* The bench sets the code sources and vtemperature for each reading and the supply as the
-* parameter vdd. The clock starts high, so the operating point is taken in the autozero phase.
+* The bench sets the code sources, vtemperature and vsupply for each reading. The clock and the
+* held wake-up inputs take their level from the node vdd, so that they follow vsupply. The clock
+* starts high, so the operating point is taken in the autozero phase.
 vsupply vdd 0 {vdd}
 vreference reference 0 0.6
 rreference reference vrefd 20
-vclock clock 0 pulse({vdd} 0 2.5u 0.1n 0.1n 2.4999u 5u)
+vphase phase 0 pulse(1 0 0.1u 0.1n 0.1n 2.4999u 5u)
+bclock clock 0 v = v(vdd)*v(phase)
 rclock clock clk 1k
 ireference vdd iref 5u
 rsource iref 0 20meg
 
 * wake-up held done
 * each reading starts from an operating point with the bias and the amplifier running, as the sequencer leaves them
-venable enable 0 {vdd}
-vrun run 0 {vdd}
+venable enable vdd 0
+vrun run vdd 0
 vhold hold 0 0
 
 * code bits
@@ -66,12 +68,17 @@ xsensor posst sig 0 temperature sensor_bridge
 * wire load of the filter input
 camp amp 0 150f
 
-* tolerance
+* tolerance and solver
 * Tighten reltol and chgtol for every reading. At the defaults, ngspice left up to 0.6 mV of error as
 * charge on the floating summing node in phase 2, 500 uV at the bridge in one reading at -40 C, 1.98 V.
-.options reltol=1e-4 chgtol=1e-16
+* Solve with Sparse 1.3 in place of KLU. With KLU, AMP moved by up to 0.4 mV from step to step in
+* phase 2 at a positive output, Newton took up to 8.6 iterations a step, and a reading of the known
+* step lay 29 uV at the bridge from a run at reltol 1e-5, chgtol 1e-17 and 10 ns steps. With Sparse at
+* trtol 7 the readings lay within 0.3 uV of such runs. trtol 28 in place of 7 takes a third fewer
+* steps and moves every reading by about 0.4 uV at the bridge.
+.options reltol=1e-4 chgtol=1e-16 sparse trtol=28
 
 * operating point
-* Start every operating point with gmin stepping, which clears the previous solution, so that
-* each reading starts as it would after a reset.
+* Start with gmin stepping, which clears the previous solution. The bench turns this off once it
+* has transistor voltages of an earlier operating point to start Newton iterations from.
 .option noopiter

@@ -196,14 +196,27 @@ test repeated-state {a state read twice is simulated once} -body {
     bench repeated [behavioural $known_values] [file join $cases trim_header_typical.sp]
     set table [split [string trim [contents [file join $scratch repeated run trim_readings.log]]] \n]
     set transcript [contents [file join $scratch repeated run ngspice.log]]
-    list [expr {[llength $table] - 2}] [regexp -all {No\. of Data Rows} $transcript]
+    list [expr {[llength $table] - 2}] [regexp -all {\-> tran } $transcript]
 } -result {19 17}
 
-test deck-threads {the deck runs ngspice on one thread} -body {
-    bench threads [behavioural $known_values] [file join $cases trim_header_typical.sp]
-    regexp {\.control\nset num_threads=1\n\.endc} \
-        [contents [file join $scratch threads run trim_bench.sp]]
-} -result 1
+# A transistor stage beside the behavioural channel carries its operating point from reading to
+# reading, and the channel reads as without it. Of the 17 readings, the one at the chosen STIM and
+# the four at new temperatures or supplies are approached in two operating points each.
+set stage {
+.model stage_nmos nmos level=1 vto=0.5 kp=100u
+rtop vdd gate 100k
+rbottom gate 0 100k
+rdrain vdd drain 10k
+mstage drain gate 0 0 stage_nmos w=2u l=1u
+}
+
+test starts-transistor {later operating points start from the transistor voltages of the last} -body {
+    set run [bench transistor "[behavioural $known_values]$stage" [file join $cases trim_header_typical.sp]]
+    set transcript [contents [file join $scratch transistor run ngspice.log]]
+    list [dict get $run code] [compare [figures [dict get $run output]] [expected $known_numbers]] \
+        [regexp -all -line {\-> op$} $transcript] [regexp -all {option noopiter=1} $transcript] \
+        [expr {[regexp -all {alter @mstage\[ic\]} $transcript] > 0}]
+} -result {0 {} 22 1 1}
 
 # Every failure must exit non-zero, say why on stderr and print no figure.
 proc failure {run} {
@@ -222,7 +235,7 @@ test fails-no-amp {a circuit without the node amp fails} -body {
 
 test fails-nan {a circuit whose output has no value fails} -body {
     failure [bench nan [circuit trim_circuit_nan.sp] [file join $cases trim_header_typical.sp]]
-} -match glob -result {1 0 {trim bench: ngspice failed at tran *out of range for sqrt}}
+} -match glob -result {1 0 {trim bench: ngspice failed at *op: *out of range for sqrt}}
 
 test fails-parameter {a circuit without a trim bit fails} -body {
     failure [bench no_trim7 [circuit trim_circuit_no_trim7.sp] \
@@ -247,7 +260,125 @@ test fails-no-ngspice {a machine without ngspice fails} -body {
 test fails-overflow {an output out of range fails} -body {
     failure [bench overflow [behavioural [dict create trim_low 1e308 trim_high 1e308]] \
         [file join $cases trim_header_typical.sp]]
-} -match glob -result {1 0 {trim bench: ngspice failed at tran *out of range*}}
+} -match glob -result {1 0 {trim bench: ngspice failed at *op: *out of range*}}
+
+# starting voltages
+# The driver runs in an interpreter of its own, where canned lines stand for the output of ngspice
+# and the commands sent are kept.
+proc driver {} {
+    set child [interp create]
+    $child eval [list source $::driver]
+    $child eval {
+        set ::canned {}
+        set ::sent {}
+        proc spice::query {commands} {
+            lappend ::sent {*}$commands
+            return $::canned
+        }
+    }
+    return $child
+}
+
+set listing {
+    * trim bench
+    12 : vsupply vdd 0 1.8
+    40 : m.xamp.xn.msky130_fd_pr__nfet_01v8 out in 0 0 xamp.xn:nshort_model l= 1.5e-01 w= 1e+00
+    41 : m.xamp.xp.msky130_fd_pr__pfet_01v8 out in vdd vdd xamp.xp:pshort_model l= 1.5e-01 w= 2e+00
+    42 : m.xdec.x0.msky130_fd_pr__nfet_01v8 0 xdec.a_27_47# therm3 0 xdec.x0:nshort_model l= 1.5e-01
+    50 : c1 out 0 1e-15
+}
+set voltages {
+    out = 1.2000000000e+00
+    in = 5.0000000000e-01
+    vdd = 1.8000000000e+00
+    xdec.a_27_47# = 1.8000000000e+00
+    therm3 = 1.0000000000e-03
+    vsupply#branch = -1.0000000000e-04
+}
+
+proc starts {listing voltages} {
+    set child [driver]
+    $child eval [list set ::canned [split $listing \n]]
+    $child eval channel::load
+    $child eval [list set ::canned [split $voltages \n]]
+    set code [catch {$child eval channel::operating_starts} result]
+    interp delete $child
+    if {$code} {
+        return -code error $result
+    }
+    set rounded {}
+    dict for {name start} $result {
+        lappend rounded $name [lmap value $start {format %.4f $value}]
+    }
+    return $rounded
+}
+
+# Drain, gate and body count from the source, with ground at 0 V and a PMOS negative.
+test starts-known {each transistor starts from its terminal voltages at the operating point} -body {
+    starts $listing $voltages
+} -result {m.xamp.xn.msky130_fd_pr__nfet_01v8 {1.2000 0.5000 0.0000} m.xamp.xp.msky130_fd_pr__pfet_01v8 {-0.6000 -1.3000 0.0000} m.xdec.x0.msky130_fd_pr__nfet_01v8 {-0.0010 1.7990 -0.0010}}
+
+test starts-missing-node {a terminal without a voltage fails} -body {
+    starts $listing [regsub {\n\s*in = [^\n]*} $voltages {}]
+} -returnCodes error \
+    -result {the operating point gave no voltage at node in of m.xamp.xn.msky130_fd_pr__nfet_01v8}
+
+test starts-garbled {a voltage that is not a number fails} -body {
+    starts $listing [regsub {therm3 = \S+} $voltages {therm3 = nan}]
+} -returnCodes error \
+    -result {the operating point gave no voltage at node therm3 of m.xdec.x0.msky130_fd_pr__nfet_01v8}
+
+test starts-none {a circuit without transistors has no starts} -body {
+    starts {    12 : vsupply vdd 0 1.8} $voltages
+} -result {}
+
+# Only a start that moved by more than 1 mV is sent again, and an empty set restores zeros.
+test starts-sent {starting voltages are sent where they moved} -body {
+    set child [driver]
+    $child eval [list set ::canned [split $listing \n]]
+    $child eval channel::load
+    set first {m.xamp.xn.msky130_fd_pr__nfet_01v8 {1.2 0.5 0.0} m.xamp.xp.msky130_fd_pr__pfet_01v8 {-0.6 -1.3 0.0}}
+    set second {m.xamp.xn.msky130_fd_pr__nfet_01v8 {1.2005 0.5 0.0} m.xamp.xp.msky130_fd_pr__pfet_01v8 {-0.6 -1.302 0.0}}
+    set sent {}
+    foreach starts [list $first $second {}] {
+        $child eval {set ::sent {}}
+        $child eval [list channel::set_starts $starts]
+        lappend sent [join [$child eval {set ::sent}] { | }]
+    }
+    interp delete $child
+    join $sent \n
+} -result {alter @m.xamp.xn.msky130_fd_pr__nfet_01v8[ic] = [ 1.2 0.5 0 ] | alter @m.xamp.xp.msky130_fd_pr__pfet_01v8[ic] = [ -0.6 -1.3 0 ]
+alter @m.xamp.xp.msky130_fd_pr__pfet_01v8[ic] = [ -0.6 -1.302 0 ]
+alter @m.xamp.xn.msky130_fd_pr__nfet_01v8[ic] = [ 0 0 0 ] | alter @m.xamp.xp.msky130_fd_pr__pfet_01v8[ic] = [ 0 0 0 ]}
+
+# A new temperature and supply are approached through the midpoint of every source, and a new
+# trim code alone is taken in one operating point.
+test approach-midpoint {a new condition is approached in two operating points} -body {
+    set child [driver]
+    $child eval {
+        set ::sources {}
+        proc spice::run {commands} {
+            foreach command $commands {
+                if {[regexp {^alter (vsupply|vstim1) dc = (\S+)$} $command -> name value]
+                        || [regexp {^option (temp)=(\S+)$} $command -> name value]} {
+                    lappend ::sources [format "%s %.4f" $name $value]
+                }
+                if {$command eq "op"} {
+                    lappend ::sources op
+                }
+            }
+        }
+        set state {stim 255 trim 128 bridge balanced temp 27 vdd 1.8}
+        set channel::last_point [dict create state $state starts {}]
+        set channel::applied [dict merge $state {stim 225 temp -40 vdd 1.62}]
+        channel::operating_point
+        set new $::sources
+        set ::sources {}
+        set channel::applied [dict merge $channel::applied {trim 129}]
+        channel::operating_point
+        list $new $::sources
+    }
+} -result {{{vsupply 1.7100} {vstim1 0.9000} {temp -6.5000} op {vsupply 1.6200} {vstim1 0.0000} {temp -40.0000} op} {{vsupply 1.6200} {vstim1 0.0000} {temp -40.0000} op}}
 
 set total $tcltest::numTests(Total)
 set failed $tcltest::numTests(Failed)

@@ -1,9 +1,11 @@
 package require Tcl 8.6
 
 # reading timing, sampled late in each amplify phase (the clock's low half)
+# The operating point is the settled autozero phase, so the clock falls 0.1 us after it and the
+# reading is taken 2.4 us into the amplify phase, 0.1 us before the clock rises again.
 set clock_period 5e-6
-set sample_offset 4.9e-6
-set stop_time 5e-6
+set sample_offset 2.5e-6
+set stop_time 2.55e-6
 set time_step 50e-9
 set samples 1
 
@@ -24,6 +26,7 @@ namespace eval spice {
     variable transcript {}
     variable count 0
     variable event {}
+    variable quiet 0
 }
 
 proc spice::start {deck directory} {
@@ -80,11 +83,17 @@ proc spice::collect {marker what} {
     variable channel
     variable transcript
     variable event
+    variable quiet
     set lines {}
     while {1} {
         if {[gets $channel line] >= 0} {
-            puts $transcript $line
+            if {!$quiet || [regexp {^ngspice [0-9]+ -> } $line]} {
+                puts $transcript $line
+            }
             if {$marker ne {} && $line eq $marker} {
+                if {$quiet} {
+                    puts $transcript "([llength $lines] lines of output left out of this transcript)"
+                }
                 return $lines
             }
             if {![regexp {^ngspice [0-9]+ -> } $line]} {
@@ -119,6 +128,15 @@ proc spice::run {commands} {
     set lines [send $commands]
     check $lines [join $commands {; }]
     return $lines
+}
+
+# Run commands whose output is too long for the transcript.
+proc spice::query {commands} {
+    variable quiet
+    set quiet 1
+    set code [catch {run $commands} result options]
+    set quiet 0
+    return -options $options $result
 }
 
 proc spice::measure {name command} {
@@ -183,7 +201,12 @@ namespace eval channel {
     variable bridge_nodes 0
     variable last_bridge {}
     variable known_states [dict create]
-    variable loaded_vdd {}
+    variable transistors {}
+    variable starts_set [dict create]
+    variable start_points [dict create]
+    variable last_point {}
+    variable start_tolerance 1e-3
+    variable approach_steps 2
 }
 
 proc channel::code {code} {
@@ -199,27 +222,156 @@ proc channel::condition {temp vdd} {
     dict set pending vdd $vdd
 }
 
-# Alter the code and sensor sources rather than parameters, since a parameter takes effect only
-# after a reset, which parses the whole netlist again and took 0.8 s a reading. Only a new supply
-# needs one.
-proc channel::apply {} {
-    variable pending
-    variable loaded_vdd
-    set vdd [dict get $pending vdd]
-    set commands {}
-    if {$vdd ne $loaded_vdd} {
-        lappend commands "alterparam vdd=$vdd" reset "option noinit" "save v(amp) v(vrefd) v(sig) v(mid)"
-        set loaded_vdd $vdd
-    }
+# Return the source values of a channel state, with its temperature under the name temp.
+proc channel::sources {state} {
+    set vdd [dict get $state vdd]
+    set values [dict create vsupply $vdd]
     foreach {name source} {stim vstim trim vtrim} {
-        set code [dict get $pending $name]
+        set code [dict get $state $name]
         for {set bit 0} {$bit < 8} {incr bit} {
-            lappend commands "alter $source$bit dc = [expr {(($code >> $bit) & 1) * $vdd}]"
+            dict set values $source$bit [expr {(($code >> $bit) & 1) * $vdd}]
         }
     }
-    set sensor_temp [expr {[dict get $pending bridge] eq "known" ? $::known_step : 0}]
-    lappend commands "alter vtemperature dc = $sensor_temp" "option temp=[dict get $pending temp]"
+    dict set values vtemperature [expr {[dict get $state bridge] eq "known" ? $::known_step : 0}]
+    dict set values temp [dict get $state temp]
+    return $values
+}
+
+# Alter sources rather than parameters, since a parameter takes effect only after a reset, which
+# parses the whole netlist again. Every source of the circuit that follows the supply takes it from
+# the node vdd, so a new supply alters vsupply alone.
+proc channel::set_sources {values} {
+    set commands {}
+    dict for {source value} $values {
+        if {$source eq "temp"} {
+            lappend commands "option temp=$value"
+        } else {
+            lappend commands "alter $source dc = $value"
+        }
+    }
     spice::run $commands
+}
+
+proc channel::apply {} {
+    variable pending
+    set_sources [sources $pending]
+}
+
+# Keep each transistor's name and its drain, gate, source and body nodes.
+proc channel::load {} {
+    variable transistors
+    set transistors {}
+    foreach line [spice::query [list "listing expand"]] {
+        if {[regexp {^\s*[0-9]+ : (m\S*) (\S+) (\S+) (\S+) (\S+) } $line -> name drain gate source body]} {
+            lappend transistors [list $name $drain $gate $source $body]
+        }
+    }
+}
+
+# Return each transistor's drain, gate and body voltage from its source at the operating point.
+proc channel::operating_starts {} {
+    variable transistors
+    set voltages [dict create 0 0.0]
+    foreach line [spice::query [list "print all"]] {
+        if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> node value]} {
+            dict set voltages $node $value
+        }
+    }
+    set starts [dict create]
+    foreach transistor $transistors {
+        lassign $transistor name drain gate source body
+        foreach node [list $drain $gate $source $body] {
+            if {![dict exists $voltages $node] || ![trim::finite [dict get $voltages $node]]} {
+                error "the operating point gave no voltage at node $node of $name"
+            }
+        }
+        set start {}
+        foreach node [list $drain $gate $body] {
+            lappend start [expr {[dict get $voltages $node] - [dict get $voltages $source]}]
+        }
+        dict set starts $name $start
+    }
+    return $starts
+}
+
+# Set the transistors' initial voltages, which Newton iterations start from. A transistor missing
+# from starts gets zeros, with which the model takes its own default voltages as after a reset.
+# Others change only where they moved by more than the tolerance.
+proc channel::set_starts {starts} {
+    variable transistors
+    variable start_tolerance
+    variable starts_set
+    set commands {}
+    foreach transistor $transistors {
+        set name [lindex $transistor 0]
+        set start {0.0 0.0 0.0}
+        if {[dict exists $starts $name]} {
+            set start [dict get $starts $name]
+        }
+        set now {0.0 0.0 0.0}
+        if {[dict exists $starts_set $name]} {
+            set now [dict get $starts_set $name]
+        }
+        set moved 0
+        foreach value $start was $now {
+            if {abs($value - $was) > $start_tolerance || ($value == 0 && $was != 0)} {
+                set moved 1
+            }
+        }
+        if {$moved} {
+            dict set starts_set $name $start
+            lappend commands "alter @$name\[ic\] = \[ [join [lmap value $start {format %.9g $value}]] \]"
+        }
+    }
+    spice::query $commands
+}
+
+# Take the operating point of the applied state and keep its transistor voltages.
+# The first one starts with gmin stepping, as after a reset. Every later one starts Newton
+# iterations from the transistor voltages of the last operating point at its temperature and
+# supply, or of the last one at all, and approaches a new temperature, supply or STIM through an
+# operating point halfway, since single steps there mostly failed. Where the iterations fail,
+# ngspice goes on to gmin stepping from the same voltages. Either way the solution is the one that
+# gmin stepping alone reaches, since the circuit has one.
+proc channel::operating_point {} {
+    variable applied
+    variable start_points
+    variable last_point
+    variable approach_steps
+    set condition [list [dict get $applied temp] [dict get $applied vdd]]
+    if {$last_point eq {}} {
+        spice::run [list "option noopiter=1" "delete all" op]
+    } else {
+        set origin $last_point
+        if {[dict exists $start_points $condition]} {
+            set origin [dict get $start_points $condition]
+        }
+        set_starts [dict get $origin starts]
+        set from [sources [dict get $origin state]]
+        set to [sources $applied]
+        set steps 1
+        foreach key {temp vdd stim} {
+            if {[dict get $origin state $key] != [dict get $applied $key]} {
+                set steps $approach_steps
+            }
+        }
+        for {set step 1} {$step <= $steps} {incr step} {
+            set between [dict create]
+            dict for {name value} $to {
+                set was [dict get $from $name]
+                dict set between $name [expr {$was + ($value - $was) * double($step) / $steps}]
+            }
+            set_sources $between
+            spice::run [list "option noopiter=0" "delete all" op]
+            if {$step < $steps} {
+                set_starts [operating_starts]
+            }
+        }
+    }
+    set point [dict create state $applied starts [operating_starts]]
+    set_starts [dict get $point starts]
+    dict set start_points $condition $point
+    set last_point $point
 }
 
 proc channel::tester {action args} {
@@ -272,8 +424,11 @@ proc channel::read {} {
         return [format %.9e $output]
     }
 
-    # transient from an operating point
-    set lines [spice::run [list "tran $::time_step $::stop_time"]]
+    operating_point
+
+    # transient from the operating point
+    set lines [spice::run [list "option noopiter=0" "save v(amp) v(vrefd) v(sig) v(mid)" \
+        "tran $::time_step $::stop_time"]]
     if {![regexp {No\. of Data Rows : ([0-9]+)} [join $lines \n] -> rows] || $rows == 0} {
         error "the transient gave no data: [join $lines { / }]"
     }
@@ -380,6 +535,8 @@ proc main {} {
     close $file
 
     spice::start $deck $directory
+    spice::run [list "option noinit"]
+    channel::load
 
     # trim at 27 C and 1.8 V
     channel::condition $::trim_temp $::trim_vdd
@@ -432,6 +589,10 @@ proc main {} {
     }
 }
 
+# A test may source the driver for its procedures, so the run starts only when tclsh runs it.
+if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} {
+    return
+}
 if {[catch main message]} {
     spice::kill
     puts stderr "trim bench: $message"

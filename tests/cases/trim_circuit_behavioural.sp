@@ -5,9 +5,12 @@
 .param trim_low=-50m trim_high=54m
 
 * supply, reference and clock
+* The reference and the clock take their level from the node vdd, so that they follow vsupply.
+* The clock falls 0.1 us after the operating point, as in the transistor circuit.
 vsupply vdd 0 {vdd}
-vreference vrefd 0 {vdd/2}
-vclock clk 0 pulse(0 {vdd} 0 10n 10n 2.49u 5u)
+ereference vrefd 0 vdd 0 0.5
+vphase phase 0 pulse(1 0 0.1u 10n 10n 2.49u 5u)
+bclock clk 0 v = v(vdd)*v(phase)
 
 * sensor temperature
 vtemperature temperature 0 0

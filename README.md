@@ -68,7 +68,7 @@ At the typical corner without mismatch, the bridge gave 169.8 uV/K at STIM 255 a
 |---|---|
 | dac | settled current of the stimulus DAC, mirror, bridge and decoders at each of the 256 STIM codes, codes 8 to 255 stepped every 4 us in one transient and codes 0 to 7 as operating points, with DNL and INL from `benches/linearity.tcl` |
 | vref | operating point of the trim DAC and decoders at each of the 256 TRIM codes |
-| trim | the production trim procedure in `trim/trim.tcl`, run by `trim/bench.tcl` against one ngspice process that keeps its mismatch draw, then the trimmed offset at the four corners of temperature and supply and the trim range, about 17 simulated readings a run |
+| trim | the production trim procedure in `trim/trim.tcl`, run by `trim/bench.tcl` against one ngspice process that keeps its mismatch draw, then the trimmed offset at the four corners of temperature and supply and the trim range, about 17 simulated readings a run, each an operating point in the autozero phase and 2.45 us of transient through the amplify phase, solved with Sparse 1.3 at trtol 28. The first operating point starts with gmin stepping, and the others start Newton iterations from the transistor voltages of the one before |
 | top | the whole channel from power-down: the sensor at 96 C (+15 mV across the bridge) until 1.2 ms, then at 0 C (balanced) until 2.2 ms |
 | response | the whole channel with the logic as its gate netlist in Icarus through ngspice's d_cosim: balanced until 1.2 ms, then a 30 K swing at 2 kHz about 96 C, with the DC gain and the 2 kHz gain from the samples at the end of φ2 over one period |
 | current | the whole channel at STIM = 255, then in power-down |
