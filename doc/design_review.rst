@@ -241,7 +241,8 @@ unless the row names another run.
      - minor
      - The budget takes the measured figure. The gain rows have room for it.
      - Bench stability at ff_hot prints 79.7 dB in phase 1 and 79.6 dB in
-       phase 2, and bench top at ff_hot reads the channel gain.
+       phase 2. In the clean-clone run of 3b22566 bench top at ff_hot read a
+       channel gain of 19.957 and 19.955 at AMP.
    * - A4
      - The autozero switch's comment named ss, 1.62 V and -40 C as its worst
        case, while mobility makes 125 C the likelier one, and no bench had

@@ -885,3 +885,288 @@ gate netlist under d_cosim still costs less than the logic's transistors,
 about a third of the time per step, and it is the only way here to run the
 logic in the whole channel without the solver's error.
 
+Bench trim now solves with Sparse 1.3 in place of KLU, at trtol 28, changes
+the supply through its source without a reset, starts the clock 0.1 us after
+each operating point so that a reading spans the amplify phase alone, and
+starts each operating point after the first from the transistor voltages of
+the one before. KLU's readings scattered in the amplify phase by up to 29 uV at
+the bridge from runs at reltol 1e-5 and chose other STIM codes than those runs
+at ss_cold, ff_hot and tt sample 12, while Sparse agreed with them within
+0.3 uV at trtol 7 and 0.7 uV at trtol 28.
+
+A clean clone of 3b22566 then passed ``.ci/run`` with an empty HOME and both
+configurations at SIGNOFF PASS in 1864 s on the same 8 cores, while one other
+simulation shared the machine for part of the run. Its spec runs added up to
+201.5 core-minutes against 321.0, 63 %, and its longest run, top at ss_cold,
+took 21.6 minutes against 32.7. The README gives the table by bench. So the
+aim of a third is not met. Benches top and response ran about 1.6 times as
+long in this run as alone beside a few other runs, 20 and 16 minutes against
+15 and 9, and the decks of model, stability and current, which did not change,
+took 10.2, 8.6 and 2.8 core-minutes against 7.6, 6.2 and 2.2, so eight
+simulations at once slow each one down. Bench top is the one run that no lever
+here brings near 11 minutes. It needs 1.2 ms for the wake-up reading and 1 ms
+more for the filter's tail before the balanced reading, and every clock edge
+costs about 105 time steps under d_cosim against 44 with the logic's
+transistors, which make the solver err.
+
+The table gives every figure of the channel configuration before and after,
+from the clean-clone runs of d7866ea and 3b22566. The tt columns hold the tt
+run, or the worst of the 20 tt seeds for a row with samples. The last column
+is the larger move of the two, at tt and at the worst corner, over the margin
+of the worst figure before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unit
+     - tt before, worst seed
+     - tt after, worst seed
+     - Worst before
+     - Worst after
+     - Margin before
+     - Largest move / margin
+   * - dnl
+     - LSB
+     - 0.30319
+     - 0.30319
+     - 0.32573 (ss_cold sample 5)
+     - 0.32573 (ss_cold sample 5)
+     - 0.67427
+     - 0.000
+   * - inl
+     - LSB
+     - 0.4086
+     - 0.40855
+     - 0.42245 (ss_cold sample 5)
+     - 0.42245 (ss_cold sample 5)
+     - 0.57755
+     - 0.000
+   * - dnl_half
+     - LSB
+     - 0.30319
+     - 0.30319
+     - 0.32573 (ss_cold sample 5)
+     - 0.32573 (ss_cold sample 5)
+     - 0.17427
+     - 0.000
+   * - fullscale
+     - uA
+     - 510.21
+     - 510.21
+     - 559.51 (ff_hot)
+     - 559.51 (ff_hot)
+     - no limit
+     - -
+   * - settle
+     - %
+     - 0.25104
+     - 0.027277
+     - 0.25104 (tt)
+     - 0.027277 (tt)
+     - 0.74896
+     - 0.299
+   * - gain_typical
+     - V/V
+     - 19.96
+     - 19.971
+     - 19.96 (tt)
+     - 19.971 (tt)
+     - 0.15966
+     - 0.069
+   * - gain
+     - V/V
+     - 19.96
+     - 19.971
+     - 19.955 (ff_hot)
+     - 19.957 (ff_hot)
+     - 0.55477
+     - 0.020
+   * - response
+     - dB
+     - 3.2336
+     - 3.2344
+     - 3.2336 (tt)
+     - 3.2344 (tt)
+     - 0.26644
+     - 0.003
+   * - offset_trimmed
+     - uV
+     - 76.672
+     - 81.468
+     - 76.672 (tt sample 12)
+     - 81.468 (tt sample 12)
+     - 173.33
+     - 0.028
+   * - offset_trimmed_corners
+     - uV
+     - 16.891
+     - 14.936
+     - 22.487 (ff_hot)
+     - 21.43 (ff_hot)
+     - 227.51
+     - 0.009
+   * - offset_trimmed_fine
+     - uV
+     - 76.672
+     - 81.468
+     - 76.672 (tt sample 12)
+     - 81.468 (tt sample 12)
+     - 23.328
+     - 0.206
+   * - offset_untrimmed
+     - uV
+     - -951.01
+     - -970.9
+     - -951.01 (tt sample 3)
+     - -970.9 (tt sample 3)
+     - no limit
+     - -
+   * - trim_span
+     - mV
+     - 12.354
+     - 12.355
+     - 12.336 (ff_hot)
+     - 12.335 (ff_hot)
+     - 2.3358
+     - 0.001
+   * - trim_monotonic
+     - uV
+     - 307.48
+     - 307.48
+     - 307.48 (tt sample 16)
+     - 307.48 (tt sample 16)
+     - 307.48
+     - 0.000
+   * - active_current
+     - uA
+     - 311.49
+     - 311.49
+     - 311.49 (tt)
+     - 311.49 (tt)
+     - 188.51
+     - 0.000
+   * - powerdown_current
+     - uA
+     - 0.054933
+     - 0.054933
+     - 0.054933 (tt)
+     - 0.054933 (tt)
+     - 0.94507
+     - 0.000
+   * - pm_stimulus
+     - deg
+     - 89.419
+     - 59.55
+     - 83.379 (ff_hot)
+     - 55.358 (ff_hot)
+     - 38.379
+     - 0.778
+   * - pm_trim
+     - deg
+     - 82.639
+     - 82.519
+     - 79.069 (ff_hot)
+     - 78.983 (ff_hot)
+     - 19.069
+     - 0.006
+   * - pm_amplifier
+     - deg
+     - 74.763
+     - 73.942
+     - 70.761 (ff_hot)
+     - 70.026 (ff_hot)
+     - 10.761
+     - 0.076
+   * - pm_filter
+     - deg
+     - 77.418
+     - 75.718
+     - 70.344 (ff_hot)
+     - 68.831 (ff_hot)
+     - 10.344
+     - 0.164
+   * - model_agreement
+     - %
+     - 0.0711
+     - 0.0711
+     - 0.0885 (ss_cold)
+     - 0.0885 (ss_cold)
+     - 1.9115
+     - 0.000
+   * - model_gain
+     - V/V
+     - 19.957
+     - 19.957
+     - 19.94 (ff_hot)
+     - 19.94 (ff_hot)
+     - 0.54036
+     - 0.000
+   * - logic_bench
+     - -
+     - 0
+     - 0
+     - 0 (tt)
+     - 0 (tt)
+     - 0
+     - 0.000
+   * - logic_reset
+     - -
+     - 0
+     - 0
+     - 0 (tt)
+     - 0 (tt)
+     - 0
+     - 0.000
+   * - route_violations
+     - -
+     - 0
+     - 0
+     - 0 (tt)
+     - 0 (tt)
+     - 0
+     - 0.000
+   * - setup_slack
+     - ns
+     - 9.239
+     - 9.239
+     - 9.239 (tt)
+     - 9.239 (tt)
+     - 9.239
+     - 0.000
+   * - hold_slack
+     - ns
+     - 0.1267
+     - 0.1267
+     - 0.1267 (tt)
+     - 0.1267 (tt)
+     - 0.1267
+     - 0.000
+   * - rewake_ready
+     - -
+     - 190
+     - 190
+     - 190 (tt)
+     - 190 (tt)
+     - 0
+     - 0.000
+   * - rewake_sequence
+     - -
+     - 0
+     - 0
+     - 0 (tt)
+     - 0 (tt)
+     - 0
+     - 0.000
+
+Four rows moved by more than a tenth of their margin, and in each the new
+figure is the better one. The settling error fell from 0.251 % to 0.027 %,
+since the old figure held the solver's error with the logic's transistors, and
+the same deck at tight tolerances read 0.032 %. The stimulus servo's margin
+fell from 83.4 to 55.4 degrees and the biquad's from 70.3 to 68.8 degrees at
+ff_hot, since bench stability now refers each margin to the nearest multiple
+of 180 degrees and loads AMP with its wire, as the design review's rows A1 and
+A6 say. The worst trimmed offset rose from 76.7 to 81.5 uV at tt sample 12,
+since bench trim now solves with Sparse 1.3, whose readings agree with runs at
+reltol 1e-5 where KLU's did not. The rows of the logic, the flow and rewake
+have a margin of zero and did not move.
