@@ -828,7 +828,8 @@ at ss_cold with reltol 1e-5 and 10 us slots agreed with the new deck within
 
 Bench top runs the logic as its gate netlist under d_cosim, for the reason in
 the note on the output step when the wake-up counter stops. Its run at tt took
-894 s of one core against about 1940 s with the logic's transistors. It read a
+894 s of one core beside a few other runs, where the clean-clone run of
+d7866ea took 1940 s with the logic's transistors. It read a
 settling error of 0.027 % and a gain of 19.971, and the same deck at reltol
 1e-4 and chgtol 1e-16 read 0.032 % and 19.967 in 795,925 time steps against
 151,037. The old deck's 0.251 % and 19.960 held the solver's error. Bench
