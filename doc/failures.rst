@@ -893,7 +893,14 @@ starts each operating point after the first from the transistor voltages of
 the one before. KLU's readings scattered in the amplify phase by up to 29 uV at
 the bridge from runs at reltol 1e-5 and chose other STIM codes than those runs
 at ss_cold, ff_hot and tt sample 12, while Sparse agreed with them within
-0.3 uV at trtol 7 and 0.7 uV at trtol 28.
+0.3 uV at trtol 7 and 0.7 uV at trtol 28. With KLU, AMP jittered by up to
+0.4 mV from step to step in the amplify phase at positive outputs. The other
+benches still solve with KLU, as the configuration's spice options set, and
+were not checked for the same error. Over the 20 tt seeds the TRIM codes stayed
+the same and STIM moved in 15, from 213 to 232 with KLU to 223 to 228 with
+Sparse. The reference runs checked STIM at tt, tt sample 12, ss_cold and
+ff_hot only. At ff_hot the old worst of 22.5 uV was KLU's error, and the
+reference gave 7.0 uV at the same codes.
 
 A clean clone of 3b22566 then passed ``.ci/run`` with an empty HOME and both
 configurations at SIGNOFF PASS in 1864 s on the same 8 cores, while one other
