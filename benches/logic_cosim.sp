@@ -2,7 +2,8 @@
 * The inputs switch at half the supply and the outputs ramp in 0.2 ns. The kit's flop models get a
 * unit delay of 0.3, which d_cosim plays as 0.03 ns, so an output crosses half the supply about
 * 0.1 ns after the clock against 0.45 ns on transistors at tt. The outputs move only in the steps
-* of the wake-up, before any reading, so that timing does not reach the readings.
+* of the wake-up, and none of them falls in a reading's window, so that timing does not reach the
+* readings.
 .subckt durtrim_logic clk en stim_msb0 stim_msb1 stim_msb2 trim_msb0 trim_msb1 trim_msb2 bias_en amp_run filt_run ready
 + stim_therm0 stim_therm1 stim_therm2 stim_therm3 stim_therm4 stim_therm5 stim_therm6
 + trim_therm0 trim_therm1 trim_therm2 trim_therm3 trim_therm4 trim_therm5 trim_therm6 vdd vss

@@ -902,6 +902,17 @@ Sparse. The reference runs checked STIM at tt, tt sample 12, ss_cold and
 ff_hot only. At ff_hot the old worst of 22.5 uV was KLU's error, and the
 reference gave 7.0 uV at the same codes.
 
+Three more changes to bench trim were tried and dropped. Readings that
+continued in time from the one before matched the cold readings within 1 uV
+at AMP with Sparse, but a clock period then cost 3934 Newton iterations
+against 3650 for an operating point and one period, since the rising edge
+costs as much as the falling one. Source stepping alone failed on the first
+reading, and the trapezoidal method rang on the amplifier's first-stage node
+from point to point. At -40 C and supplies above about 1.81 V, Newton does not
+converge even when it starts from the circuit's own solution, so every
+reading there falls back to gmin stepping and reaches the same solution as a
+cold start, at 2200 to 8000 iterations.
+
 A clean clone of 3b22566 then passed ``.ci/run`` with an empty HOME and both
 configurations at SIGNOFF PASS in 1864 s on the same 8 cores, while one other
 simulation shared the machine for part of the run. Its spec runs added up to
