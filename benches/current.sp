@@ -85,10 +85,11 @@ tran 50n 250u
 let excitation = abs(@m.xdut.xstim.xservo.xmirror.xmain1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain4.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain5.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain6.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain7.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain8.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain9.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain10.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain11.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain12.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain13.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain14.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain15.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstim.xservo.xmirror.xmain16.msky130_fd_pr__pfet_01v8[id])
 
 * active, over eight whole clock periods with the filter running
+* IREF's 5 uA is counted once, in the supply's branch, since ireference hangs on vdd.
 meas tran supply_active avg vsupply#branch from=80u to=120u
 meas tran reference_active avg vreference#branch from=80u to=120u
 meas tran excitation_active avg excitation from=80u to=120u
-let active_ua = 1e6*(abs(supply_active) + abs(reference_active) + 5u - excitation_active)
+let active_ua = 1e6*(abs(supply_active) + abs(reference_active) - excitation_active)
 let excitation_ua = 1e6*excitation_active
 
 * power-down, EN low since 131.2 us and the reference source off

@@ -88,6 +88,9 @@ let gain = step/(bridge_final - bridge_balanced)
 let amp_gain = (amp_final - amp_balanced)/(bridge_final - bridge_balanced)
 let ready_ms = ready_time*1e3
 let offset_uv = 1e6*out_balanced/20
-print settle_pct gain amp_gain ready_ms offset_uv
+
+* the filter's own offset at balance, referred to the bridge
+let filter_offset_uv = 1e6*(out_balanced - amp_balanced)/amp_gain
+print settle_pct gain amp_gain ready_ms offset_uv filter_offset_uv
 .endc
 .end
