@@ -64,6 +64,9 @@ cload out 0 1p
 
 .control
 set num_threads=1
+* The logic's d_cosim instance makes ngspice run at trtol 1. Set it back to 7 here, since the drop
+* then moved by 0.014 dB at tt and 0.005 dB at ss_cold in about 60 % of the time.
+set xtrtol=7
 save v(out) v(vrefd) v(sig) v(xdut.mid)
 tran 50n 1.55m
 

@@ -65,6 +65,8 @@ cload out 0 1p
 
 .control
 set num_threads=1
+* Keep the trtol of 1 that the logic's d_cosim instance sets. With xtrtol 7 the balanced output
+* moved by 0.8 mV at tt, while at trtol 1 a balanced deck came within 13 uV of one at reltol 1e-4.
 save v(out) v(vrefd) v(sig) v(xdut.mid) v(ready) v(xdut.amp)
 tran 50n 2.2m
 

@@ -57,7 +57,8 @@ Pins
      - bridge return, strapped to VSS inside
    * - OUT
      - output
-     - channel output referred to VREFD, valid at the end of phase 2
+     - channel output referred to VREFD, valid at the end of phase 2, rated for a load of at most 1 pF
+       beside the macro's own 100 fF of wire
    * - READY
      - output
      - high from the 190th rising CLK edge after EN rises until EN falls

@@ -142,7 +142,7 @@ Other targets serve the design work:
 | POSST | output | excitation into the bridge top |
 | SIG | input | midpoint of the external half of the bridge |
 | NEGST | input | bridge return, strapped to VSS inside |
-| OUT | output | channel output, referred to VREFD, read at the end of φ2 |
+| OUT | output | channel output, referred to VREFD, read at the end of φ2, for a load of at most 1 pF beside the macro's own 100 fF of wire |
 | READY | output | high from 0.95 ms after EN rises until EN falls |
 
 READY covers the wake-up only. It does not fall when TRIM, STIM or the bridge changes, so the trim procedure cycles EN after every change and reads once READY is high again.
