@@ -93,6 +93,9 @@ vsecond_one_voltage second_one_load second_one_drive dc 0 ac 0
 isecond_one_current 0 second_one_drive dc 0 ac 0
 rhold_first_one first_one_load xfilter_one.sum1 1g
 rhold_second_one second_one_load xfilter_one.sum2 1g
+* OUT's wire in durtrim and the next stage
+csecond_one_wire second_one_load vss 100f
+csecond_one_next second_one_load vss 1p
 
 * phase 2 set: amplifier amplifying, filter in phase 2
 vreference_two reference_two 0 0.6
@@ -118,6 +121,9 @@ vsecond_two_voltage second_two_load second_two_drive dc 0 ac 0
 isecond_two_current 0 second_two_drive dc 0 ac 0
 rhold_first_two first_two_load xfilter_two.sum1 1g
 rhold_second_two second_two_load xfilter_two.sum2 1g
+* OUT's wire in durtrim and the next stage
+csecond_two_wire second_two_load vss 100f
+csecond_two_next second_two_load vss 1p
 
 .control
 set num_threads=1
@@ -137,19 +143,6 @@ foreach set one two
 end
 
 let supply = @vsupply[dc]
-let pm_stimulus_deg = 0
-let pm_trim_deg = 0
-let pm_amplifier_deg = 0
-let pm_filter_deg = 0
-let stimulus_cases = 0
-let trim_cases = 0
-let amplifier_cases = 0
-let filter_cases = 0
-let loop = 0
-let code = 0
-let rest = 0
-let bit = 0
-let level = 0
 
 * tail room of every op-amp, VSD of the tail less its saturation voltage, at the DAC codes 0
 op
@@ -179,6 +172,28 @@ foreach set one two
   let window_cascode_mv = min(window_cascode_mv, min(cascode_mirror_mv, cascode_output_mv))
 end
 print window_load_mv window_cascode_mv
+
+* the margin of each loop
+* The figures and counts live in the constant plot, since every analysis opens a plot of its own
+* and a vector made in one plot can't be read from the next.
+setplot const
+let pm_stimulus_deg = 0
+let pm_trim_deg = 0
+let pm_amplifier_deg = 0
+let pm_filter_deg = 0
+let stimulus_cases = 0
+let trim_cases = 0
+let amplifier_cases = 0
+let filter_cases = 0
+let stimulus_read = 0
+let trim_read = 0
+let amplifier_read = 0
+let filter_read = 0
+let loop = 0
+let code = 0
+let rest = 0
+let bit = 0
+let level = 0
 
 * A case is the loop times 1000 plus the DAC code: 1 stimulus, 2 trim, 3 and 4 the amplifier
 * in its two phases, 5 to 8 the filter's first and second op-amp in phases 1 and 2.
@@ -223,83 +238,115 @@ foreach case 1001 1031 1032 1064 1096 1128 1160 1192 1224 1255 2000 2255 3000 40
   op
 
   * voltage injection
+  * The sweep starts at 0.1 Hz, below every loop's dominant pole.
   alter @v{$name}_voltage[acmag] = 1
   alter @i{$name}_current[acmag] = 0
-  ac dec 20 10 1g
+  ac dec 20 0.1 1g
   let voltage_ratio = -v({$name}_drive)/v({$name}_load)
   set voltage_plot = $curplot
 
   * current injection
   alter @v{$name}_voltage[acmag] = 0
   alter @i{$name}_current[acmag] = 1
-  ac dec 20 10 1g
+  ac dec 20 0.1 1g
   let load_current = -i(v{$name}_voltage)
   let current_ratio = (1 - load_current)/load_current
   alter @i{$name}_current[acmag] = 0
 
-  * loop gain and its margin
+  * loop gain
   let ratio = {$voltage_plot}.voltage_ratio
   let gain = (ratio*current_ratio - 1)/(ratio + current_ratio + 2)
   let magnitude = mag(gain)
   let phase = 180/pi*cph(gain)
+
+  * crossing and the peak above it
+  * A failed measure keeps the value it had, so each is first given one that it can't take.
+  let crossing = 0
+  let crossing_phase = 1000
+  let peak_above = -1
   meas ac crossing when magnitude=1 fall=1
   meas ac crossing_phase find phase when magnitude=1 fall=1
   let above = 2*crossing
   meas ac peak_above max magnitude from=$&above to=1e9
-  * Refer the margin to the multiple of 180 degrees nearest the phase at 10 Hz, not to that phase
-  * itself. A hold resistor and the summing node's capacitance put a pole near 55 Hz, which turns
-  * the phase-2 amplifier's phase by about 10 degrees at 10 Hz and nothing at the crossing.
-  let low_phase = phase[0]
-  let reference_phase = 180*floor(low_phase/180 + 0.5)
-  let margin = 180 + crossing_phase - reference_phase
-  let low_gain_db = 20*log10(magnitude[0])
-  echo "pm_{$name}_{$&code}_deg = $&margin"
-  echo "crossing_{$name}_{$&code}_hz = $&crossing"
-  echo "peak_above_crossing_{$name}_{$&code} = $&peak_above"
-  echo "low_gain_{$name}_{$&code}_db = $&low_gain_db"
-  echo "low_phase_{$name}_{$&code}_deg = $&low_phase"
-
-  * a loop gain that rises back to 1 above its crossing counts as no margin
-  if peak_above ge 1
-    let margin = -360
+  let valid = 0
+  if (crossing gt 0) and (crossing_phase lt 1000) and (peak_above ge 0)
+    let valid = 1
   end
-  if loop eq 1
-    if (stimulus_cases eq 0) or (margin lt pm_stimulus_deg)
-      let pm_stimulus_deg = margin
+
+  * margin from the low-frequency phase
+  * The margin is referred to the multiple of 180 degrees nearest the phase at the sweep's start,
+  * since a loop may invert or not at DC.
+  if valid
+    let low_phase = phase[0]
+    let reference_phase = 180*floor(low_phase/180 + 0.5)
+    let margin = 180 + crossing_phase - reference_phase
+    let low_gain_db = 20*log10(magnitude[0])
+    echo "pm_{$name}_{$&code}_deg = $&margin"
+    echo "crossing_{$name}_{$&code}_hz = $&crossing"
+    echo "peak_above_crossing_{$name}_{$&code} = $&peak_above"
+    echo "low_gain_{$name}_{$&code}_db = $&low_gain_db"
+    echo "low_phase_{$name}_{$&code}_deg = $&low_phase"
+
+    * A phase at the start more than 45 degrees from every multiple of 180 degrees gives no
+    * reference, and a gain that rises back to 1 above its crossing gives no margin.
+    if abs(low_phase - reference_phase) gt 45
+      let margin = -360
     end
+    if peak_above ge 1
+      let margin = -360
+    end
+  end
+
+  * worst of each loop
+  if loop eq 1
     let stimulus_cases = stimulus_cases + 1
+    if valid
+      if (stimulus_read eq 0) or (margin lt pm_stimulus_deg)
+        let pm_stimulus_deg = margin
+      end
+      let stimulus_read = stimulus_read + 1
+    end
   end
   if loop eq 2
-    if (trim_cases eq 0) or (margin lt pm_trim_deg)
-      let pm_trim_deg = margin
-    end
     let trim_cases = trim_cases + 1
+    if valid
+      if (trim_read eq 0) or (margin lt pm_trim_deg)
+        let pm_trim_deg = margin
+      end
+      let trim_read = trim_read + 1
+    end
   end
   if (loop eq 3) or (loop eq 4)
-    if (amplifier_cases eq 0) or (margin lt pm_amplifier_deg)
-      let pm_amplifier_deg = margin
-    end
     let amplifier_cases = amplifier_cases + 1
+    if valid
+      if (amplifier_read eq 0) or (margin lt pm_amplifier_deg)
+        let pm_amplifier_deg = margin
+      end
+      let amplifier_read = amplifier_read + 1
+    end
   end
   if loop ge 5
-    if (filter_cases eq 0) or (margin lt pm_filter_deg)
-      let pm_filter_deg = margin
-    end
     let filter_cases = filter_cases + 1
+    if valid
+      if (filter_read eq 0) or (margin lt pm_filter_deg)
+        let pm_filter_deg = margin
+      end
+      let filter_read = filter_read + 1
+    end
   end
 end
 
-* the lowest margin of each loop, printed only where its cases ran
-if stimulus_cases gt 0
+* the lowest margin of each loop, printed only where every one of its cases was read
+if (stimulus_cases gt 0) and (stimulus_read eq stimulus_cases)
   print pm_stimulus_deg
 end
-if trim_cases gt 0
+if (trim_cases gt 0) and (trim_read eq trim_cases)
   print pm_trim_deg
 end
-if amplifier_cases eq 2
+if (amplifier_cases gt 0) and (amplifier_read eq amplifier_cases)
   print pm_amplifier_deg
 end
-if filter_cases eq 4
+if (filter_cases gt 0) and (filter_read eq filter_cases)
   print pm_filter_deg
 end
 .endc
