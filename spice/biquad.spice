@@ -54,9 +54,11 @@ xcdamp sum2_damp damp_left sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * amplifiers
 * each output drive and its switched side are one net in durtrim, kept apart so that a bench can break the loop
 * ntail 2 and nout 4 keep each at 30 uA, with GBW enough to settle a phase to 1e-4
-* the 1.2 pF Miller capacitor (wc 24) holds 70 deg at ff, 1.98 V, 125 C, where 0.8 pF left 60 deg
+* the first op-amp's 1.2 pF Miller capacitor (wc 24) holds 68.9 deg at ff, 1.98 V, 125 C, where 0.8 pF left 60 deg
+* the second op-amp also drives OUT's 100 fF and the 1 pF next stage, where 1.2 pF left 56 deg at ff, 1.98 V, 125 C
+* its 1.6 pF (wc 28) holds 65 deg there at 30 uA, where nout 6 gave 64 deg for 10 uA more
 xop1 vrefd sum1 drive1 ibias1 en vdd vss opamp wp=40 lp=2 ntail=2 nout=4 wc=24 lz=15 wb=60 lb=3 lload=3
-xop2 vrefd sum2 drive2 ibias2 en vdd vss opamp wp=40 lp=2 ntail=2 nout=4 wc=24 lz=15 wb=60 lb=3 lload=3
+xop2 vrefd sum2 drive2 ibias2 en vdd vss opamp wp=40 lp=2 ntail=2 nout=4 wc=28 lz=15 wb=60 lb=3 lload=3
 
 * input branch, AMP sampled in phase 2 and added in phase 1
 * the summing-node side opens on the early phase, so AMP is held by bottom-plate sampling at the end of phase 2
