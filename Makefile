@@ -12,7 +12,7 @@ include make/flow.mk
 include make/noise.mk
 include make/records.mk
 
-# unit tests of the trim procedure, its bench driver, the logic's SPICE writing, the flow's report reader, the model bench's measures, the noise estimate, the linearity and response measures, the readings of the dac and vref benches and the bench clock
+# unit tests of the trim procedure, its bench driver, the logic's SPICE writing, the flow's report reader, the model bench's measures, the noise estimate, the linearity and response measures, the readings of the dac, vref and phases benches and the bench clock
 test: logic bench-clock
 	tclsh tests/trim.test
 	tclsh tests/trim_bench.test
@@ -25,6 +25,7 @@ test: logic bench-clock
 	tclsh tests/response.test
 	tclsh tests/dac_bench.test
 	tclsh tests/vref_bench.test
+	tclsh tests/phases.test
 	$(MAKE) logic-rtl-sim
 
 # the whole channel at the typical corner

@@ -89,7 +89,7 @@ foreach pair amp filt
     let {$pair}_1to2_off$&k = max({$pair}_n1_off$&k, {$pair}_p1_off$&k)
     let {$pair}_1to2_on$&k = min({$pair}_n2_on$&k, {$pair}_p2_on$&k)
     let {$pair}_1to2_gap$&k = {$pair}_1to2_on$&k - {$pair}_1to2_off$&k
-    let outside = outside + (max({$pair}_1to2_off$&k, {$pair}_1to2_on$&k) gt 1u)
+    let outside = outside + (max({$pair}_1to2_off$&k, max({$pair}_n2_on$&k, {$pair}_p2_on$&k)) gt 1u)
 
     * phase 2 to phase 1
     let edge = 15u + 5u*k
@@ -100,7 +100,7 @@ foreach pair amp filt
     let {$pair}_2to1_off$&k = max({$pair}_n2_off$&k, {$pair}_p2_off$&k)
     let {$pair}_2to1_on$&k = min({$pair}_n1_on$&k, {$pair}_p1_on$&k)
     let {$pair}_2to1_gap$&k = {$pair}_2to1_on$&k - {$pair}_2to1_off$&k
-    let outside = outside + (max({$pair}_2to1_off$&k, {$pair}_2to1_on$&k) gt 1u)
+    let outside = outside + (max({$pair}_2to1_off$&k, max({$pair}_n1_on$&k, {$pair}_p1_on$&k)) gt 1u)
 
     let k = k + 1
   end

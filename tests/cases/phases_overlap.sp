@@ -1,0 +1,165 @@
+* As the known case, with the amplifier's phase 1 turning on 150 ps before phase 2 is off at the second
+* edge. Gaps in ps: amp 1 to 2 of 300 each, amp 2 to 1 of 200 -150 250 300, filt 1 to 2 of 300 each and filt 2 to 1
+* of 250 300 300 300.
+
+vsupply vdd 0 1.8
+vamp1 amp1 0 pwl(0 1.8
++ 12502.000n 1.8 12503.000n 0
++ 15003.900n 0 15004.900n 1.8
++ 17501.800n 1.8 17502.800n 0
++ 20003.750n 0 20004.750n 1.8
++ 22502.000n 1.8 22503.000n 0
++ 25003.950n 0 25004.950n 1.8
++ 27501.800n 1.8 27502.800n 0
++ 30004.200n 0 30005.200n 1.8
++ )
+vamp1b amp1b 0 pwl(0 0
++ 12501.800n 0 12502.800n 1.8
++ 15004.100n 1.8 15005.100n 0
++ 17502.000n 0 17503.000n 1.8
++ 20003.550n 1.8 20004.550n 0
++ 22501.800n 0 22502.800n 1.8
++ 25004.150n 1.8 25005.150n 0
++ 27502.000n 0 27503.000n 1.8
++ 30004.000n 1.8 30005.000n 0
++ )
+vamp1e amp1e 0 pwl(0 1.8
++ 12501.100n 1.8 12502.100n 0
++ 15003.000n 0 15004.000n 1.8
++ 17500.900n 1.8 17501.900n 0
++ 20002.850n 0 20003.850n 1.8
++ 22501.100n 1.8 22502.100n 0
++ 25003.050n 0 25004.050n 1.8
++ 27500.900n 1.8 27501.900n 0
++ 30003.300n 0 30004.300n 1.8
++ )
+vamp1eb amp1eb 0 pwl(0 0
++ 12500.900n 0 12501.900n 1.8
++ 15003.200n 1.8 15004.200n 0
++ 17501.100n 0 17502.100n 1.8
++ 20002.650n 1.8 20003.650n 0
++ 22500.900n 0 22501.900n 1.8
++ 25003.250n 1.8 25004.250n 0
++ 27501.100n 0 27502.100n 1.8
++ 30003.100n 1.8 30004.100n 0
++ )
+vamp2 amp2 0 pwl(0 0
++ 12504.000n 0 12505.000n 1.8
++ 15002.000n 1.8 15003.000n 0
++ 17504.200n 0 17505.200n 1.8
++ 20001.800n 1.8 20002.800n 0
++ 22504.000n 0 22505.000n 1.8
++ 25002.000n 1.8 25003.000n 0
++ 27504.200n 0 27505.200n 1.8
++ 30001.800n 1.8 30002.800n 0
++ )
+vamp2b amp2b 0 pwl(0 1.8
++ 12504.200n 1.8 12505.200n 0
++ 15001.800n 0 15002.800n 1.8
++ 17504.000n 1.8 17505.000n 0
++ 20002.000n 0 20003.000n 1.8
++ 22504.200n 1.8 22505.200n 0
++ 25001.800n 0 25002.800n 1.8
++ 27504.000n 1.8 27505.000n 0
++ 30002.000n 0 30003.000n 1.8
++ )
+vamp2e amp2e 0 pwl(0 0
++ 12503.100n 0 12504.100n 1.8
++ 15001.100n 1.8 15002.100n 0
++ 17503.300n 0 17504.300n 1.8
++ 20000.900n 1.8 20001.900n 0
++ 22503.100n 0 22504.100n 1.8
++ 25001.100n 1.8 25002.100n 0
++ 27503.300n 0 27504.300n 1.8
++ 30000.900n 1.8 30001.900n 0
++ )
+vamp2eb amp2eb 0 pwl(0 1.8
++ 12503.300n 1.8 12504.300n 0
++ 15000.900n 0 15001.900n 1.8
++ 17503.100n 1.8 17504.100n 0
++ 20001.100n 0 20002.100n 1.8
++ 22503.300n 1.8 22504.300n 0
++ 25000.900n 0 25001.900n 1.8
++ 27503.100n 1.8 27504.100n 0
++ 30001.100n 0 30002.100n 1.8
++ )
+vfilt1 filt1 0 pwl(0 1.8
++ 12502.000n 1.8 12503.000n 0
++ 15003.950n 0 15004.950n 1.8
++ 17501.800n 1.8 17502.800n 0
++ 20004.200n 0 20005.200n 1.8
++ 22502.000n 1.8 22503.000n 0
++ 25004.000n 0 25005.000n 1.8
++ 27501.800n 1.8 27502.800n 0
++ 30004.200n 0 30005.200n 1.8
++ )
+vfilt1b filt1b 0 pwl(0 0
++ 12501.800n 0 12502.800n 1.8
++ 15004.150n 1.8 15005.150n 0
++ 17502.000n 0 17503.000n 1.8
++ 20004.000n 1.8 20005.000n 0
++ 22501.800n 0 22502.800n 1.8
++ 25004.200n 1.8 25005.200n 0
++ 27502.000n 0 27503.000n 1.8
++ 30004.000n 1.8 30005.000n 0
++ )
+vfilt1e filt1e 0 pwl(0 1.8
++ 12501.100n 1.8 12502.100n 0
++ 15003.050n 0 15004.050n 1.8
++ 17500.900n 1.8 17501.900n 0
++ 20003.300n 0 20004.300n 1.8
++ 22501.100n 1.8 22502.100n 0
++ 25003.100n 0 25004.100n 1.8
++ 27500.900n 1.8 27501.900n 0
++ 30003.300n 0 30004.300n 1.8
++ )
+vfilt1eb filt1eb 0 pwl(0 0
++ 12500.900n 0 12501.900n 1.8
++ 15003.250n 1.8 15004.250n 0
++ 17501.100n 0 17502.100n 1.8
++ 20003.100n 1.8 20004.100n 0
++ 22500.900n 0 22501.900n 1.8
++ 25003.300n 1.8 25004.300n 0
++ 27501.100n 0 27502.100n 1.8
++ 30003.100n 1.8 30004.100n 0
++ )
+vfilt2 filt2 0 pwl(0 0
++ 12504.000n 0 12505.000n 1.8
++ 15002.000n 1.8 15003.000n 0
++ 17504.200n 0 17505.200n 1.8
++ 20001.800n 1.8 20002.800n 0
++ 22504.000n 0 22505.000n 1.8
++ 25002.000n 1.8 25003.000n 0
++ 27504.200n 0 27505.200n 1.8
++ 30001.800n 1.8 30002.800n 0
++ )
+vfilt2b filt2b 0 pwl(0 1.8
++ 12504.200n 1.8 12505.200n 0
++ 15001.800n 0 15002.800n 1.8
++ 17504.000n 1.8 17505.000n 0
++ 20002.000n 0 20003.000n 1.8
++ 22504.200n 1.8 22505.200n 0
++ 25001.800n 0 25002.800n 1.8
++ 27504.000n 1.8 27505.000n 0
++ 30002.000n 0 30003.000n 1.8
++ )
+vfilt2e filt2e 0 pwl(0 0
++ 12503.100n 0 12504.100n 1.8
++ 15001.100n 1.8 15002.100n 0
++ 17503.300n 0 17504.300n 1.8
++ 20000.900n 1.8 20001.900n 0
++ 22503.100n 0 22504.100n 1.8
++ 25001.100n 1.8 25002.100n 0
++ 27503.300n 0 27504.300n 1.8
++ 30000.900n 1.8 30001.900n 0
++ )
+vfilt2eb filt2eb 0 pwl(0 1.8
++ 12503.300n 1.8 12504.300n 0
++ 15000.900n 0 15001.900n 1.8
++ 17503.100n 1.8 17504.100n 0
++ 20001.100n 0 20002.100n 1.8
++ 22503.300n 1.8 22504.300n 0
++ 25000.900n 0 25001.900n 1.8
++ 27503.100n 1.8 27504.100n 0
++ 30001.100n 0 30002.100n 1.8
++ )
