@@ -94,4 +94,16 @@ csum2 sum2 vss 20f
 cstage1 stage1 vss 30f
 cout out vss 30f
 
+* phase and reset lines, each about 200 um from the clock generator along the switches at 0.1 fF/um
+cf1 f1 vss 20f
+cf1b f1b vss 20f
+cf1e f1e vss 20f
+cf1eb f1eb vss 20f
+cf2 f2 vss 20f
+cf2b f2b vss 20f
+cf2e f2e vss 20f
+cf2eb f2eb vss 20f
+creset reset vss 20f
+cresetb resetb vss 20f
+
 .ends biquad

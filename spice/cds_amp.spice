@@ -74,4 +74,12 @@ xfap right_f p2b amp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 csum sum vss 20f
 cleft left_s vss 30f
 camp amp vss 30f
+
+* phase lines, each about 200 um from the clock generator along the switches at 0.1 fF/um
+cp1 p1 vss 20f
+cp1b p1b vss 20f
+cp1e p1e vss 20f
+cp1eb p1eb vss 20f
+cp2 p2 vss 20f
+cp2b p2b vss 20f
 .ends cds_amp
