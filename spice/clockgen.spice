@@ -30,20 +30,26 @@ xgate clkb rund want1 vdd vss clockgen_nand
 xwant want1 want2 vdd vss clockgen_inverter
 
 * cross-coupled latch
-* each side waits for the other's final driven phase, so the phases cannot overlap whatever the load
-xlatch1 want2 p2 n1 vdd vss clockgen_nor
-xlatch2 want1 p1 n2 vdd vss clockgen_nor
+* each side waits for the other's PMOS switch line, the last of its four lines to turn off, through a small inverter
+* Fed from the NMOS line, the latch started the next phase while the PMOS line still rose, and 20 fF of wire
+* on each line left 36 ps between the switches at ss_cold.
+xoff1 p1b off1 vdd vss clockgen_inverter
+xoff2 p2b off2 vdd vss clockgen_inverter
+xlatch1 want2 off2 n1 vdd vss clockgen_nor
+xlatch2 want1 off1 n2 vdd vss clockgen_nor
 
 * early phases
-* the long first stage sets about 0.9 ns of lead and 0.3 ns of non-overlap
-xe1a n1 e1a vdd vss clockgen_inverter wn=0.42 wp=0.42 l=1
+* The long first stage holds the early phase back after the latch. At L = 1.5 um the switches of both pairs
+* lie 260 ps apart at ff_hot, 297 ps at tt and 397 ps at ss_cold, where L = 1 um left 154 ps at ff_hot.
+xe1a n1 e1a vdd vss clockgen_inverter wn=0.42 wp=0.42 l=1.5
 xe1b e1a p1e vdd vss clockgen_inverter wn=1 wp=2
 xe1c p1e p1eb vdd vss clockgen_inverter wn=1 wp=2
-xe2a n2 e2a vdd vss clockgen_inverter wn=0.42 wp=0.42 l=1
+xe2a n2 e2a vdd vss clockgen_inverter wn=0.42 wp=0.42 l=1.5
 xe2b e2a p2e vdd vss clockgen_inverter wn=1 wp=2
 xe2c p2e p2eb vdd vss clockgen_inverter wn=1 wp=2
 
 * late phases, two stages behind the early ones on both edges
+* the long first stage sets the lead at mid-rail, 0.6 to 1.3 ns as a phase ends and 0.3 to 0.45 ns as it starts
 xl1a p1e l1a vdd vss clockgen_inverter wn=0.42 wp=0.42 l=1
 xl1b l1a p1 vdd vss clockgen_inverter wn=1 wp=2
 xl1c p1 p1b vdd vss clockgen_inverter wn=1 wp=2
