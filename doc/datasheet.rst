@@ -113,8 +113,14 @@ The production trim is the Tcl procedure in ``trim/trim.tcl``. With the sensor a
 balanced, 27 C and 1.8 V, it first reads the channel at TRIM 128 and STIM 255, balanced and with one
 known step of the sensor. The offset cancels in the difference, which gives the bridge's sensitivity,
 and the procedure picks STIM for 150 uV/K. At that STIM it finds TRIM by a binary search on the sign
-of OUT minus VREFD and keeps the nearer of the two codes about the sign change. The procedure takes
+of the reading and keeps the nearer of the two codes about the sign change. The procedure takes
 10 or 11 readings, and each reading cycles EN and waits for READY.
+
+The procedure's reading is AMP minus VREFD, the amplifier's output ahead of the filter, where the
+specification's offset rows are taken. AMP is not a pin, so the trim bench reads it from the
+simulation. A tester that reads OUT instead also trims out the filter's own offset, OUT minus AMP
+at balance, and the trimmed offset at AMP then differs by that amount. Bench top prints it
+referred to the bridge as filter_offset_uv at each corner. FILTER_OFFSET_SENTENCE
 
 Specification
 -------------

@@ -273,3 +273,85 @@ unless the row names another run.
      - The phase-1 margin read 73.9 degrees at tt and 70.0 at ff_hot,
        against 74.8 and 70.8 before. About 0.4 degrees of each fall come
        from the reference phase of A1 and the rest from the wire.
+
+The loaded output, the trim node and the phases
+-----------------------------------------------
+
+A later reading of the biquad, the clock generator, the bias, the bridge and
+the amplifier's switches, with short runs on copies of the benches, found the
+five faults below. Each was shown by a run before it was mended. The figures
+in the last column come from the benches named there, run alone with
+``signoff sim`` on the schematic of commit 8017c76, unless the row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 25 33
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+   * - 15
+     - Bench stability left OUT unloaded, while in the channel OUT carries
+       100 fF of wire and the 1 pF of the next stage. With 1.1 pF on OUT the
+       biquad's second op-amp read 56.1 degrees in phase 1 at ff_hot, so
+       pm_filter, 68.8 degrees unloaded, was missed in the channel.
+     - serious
+     - Bench stability loads OUT with the wire and the next stage, and the
+       second op-amp's Miller capacitor is 1.6 pF rather than 1.2 pF. The
+       pin tables rate OUT for 1 pF beside the macro's own wire.
+     - Bench stability at every corner. The second op-amp read 72.5 and 73.7
+       degrees in phases 1 and 2 at tt, 79.4 and 80.3 at ss_cold and 65.1
+       and 66.7 at ff_hot, where the first op-amp's 68.9 degrees is
+       unchanged. pm_filter is 65.1 degrees at ff_hot.
+   * - 16
+     - Every loop's sweep started at 10 Hz, and bench stability referred each
+       margin to the multiple of 180 degrees nearest the phase there. A loop
+       whose phase had already turned by more than 90 degrees at 10 Hz would
+       be referred to the wrong multiple and read high or low by 180 degrees.
+     - serious
+     - Every sweep starts at 0.1 Hz, below each loop's dominant pole, and a
+       loop whose phase there lies more than 45 degrees from a multiple of
+       180 degrees fails its row. The bench prints a loop's figure only when
+       every case of it was read.
+     - ``tests/stability.test`` reads known loops, with one loop starting 89
+       degrees and one 108 degrees from 0 that must fail, and passes. In
+       bench stability at ff_hot every loop's phase at 0.1 Hz lay within
+       0.31 degrees of 0, and the stimulus servo read 55.4 degrees at code
+       32, the same as from 10 Hz since row A1.
+   * - 17
+     - The datasheet said that the trim procedure searched on the sign of OUT
+       minus VREFD, while its bench reads AMP minus VREFD, as the
+       specification's offset rows do. The filter's own offset at balance,
+       which a reading of OUT adds, was on no record.
+     - minor
+     - The datasheet names AMP as the node that the procedure reads and says
+       what a reading of OUT adds. Bench top prints the filter's offset,
+       OUT minus AMP at balance referred to the bridge, as
+       filter_offset_uv.
+     - Bench top at every corner in the clean-clone run of FINAL_COMMIT.
+       FILTER_OFFSET_FIGURES ``tests/top.test`` checks the reading on a known
+       deck.
+   * - 18
+     - The clock generator's non-overlap on the real switches read about
+       100 ps at ff_hot, against the 0.3 ns that a deck of the generator
+       alone gave at tt. With the 20 fF of wire that each phase line carries
+       along the switches, the gap fell to 36 ps at ss_cold.
+     - serious
+     - The phase and reset lines carry their estimated wire in the amplifier
+       and the biquad. Each side of the latch waits for the other side's
+       PMOS line, and the early phase's first inverter is 1.5 um long.
+     - Bench phases times both pairs on their switches, and its row
+       nonoverlap asks for 100 ps at every corner. The smallest gap was
+       296.5 ps at tt, 397.3 ps at ss_cold and 259.8 ps at ff_hot.
+       ``tests/phases.test`` checks its measures on known, reversed and
+       overlapping phases and on a lost edge.
+   * - 19
+     - Bench current added IREF's 5 uA to the supply's branch current, which
+       already holds it, so the active current read 5 uA high.
+     - minor
+     - The bench counts the supply's branch alone.
+     - Bench current at tt read 306.6 uA. ``tests/current.test`` fails the
+       old deck and passes the new one.

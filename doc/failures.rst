@@ -355,9 +355,11 @@ its gain by 0.005 and its settling error from 0.027 % to 0.025 %. Bench
 response needed 60 % of the time, and its drop at 2 kHz shifted by 0.014 dB.
 
 The tight options cost six to eight times the run time, so benches top and
-response run the logic under d_cosim without them and keep the trtol of 1 that
-it brings. Bench current keeps the logic's transistors for its supply currents,
-and bench rewake holds only the sequencer's transistors.
+response run the logic under d_cosim without them. Bench top keeps the trtol of
+1 that it brings, and bench response lifts it, as the note on the truncation
+tolerance of the whole-channel benches says. Bench current keeps the logic's
+transistors for its supply currents, and bench rewake holds only the
+sequencer's transistors.
 
 Model bench chain at 40 Newton iterations a step
 ------------------------------------------------
@@ -529,3 +531,109 @@ nearest multiple of 180 degrees and loads AMP with its wire, as the design
 review's rows A1 and A6 say. The worst trimmed offset rose because bench trim
 now solves with Sparse 1.3, whose readings agree with runs at reltol 1e-5 where
 KLU's did not.
+
+Output op-amp's margin with OUT loaded
+--------------------------------------
+
+Bench stability left OUT unloaded, while in the channel OUT carries durtrim's
+100 fF of wire and the 1 pF of the next stage. With that load on OUT the
+biquad's second op-amp, which drives OUT, read 56.1 degrees in phase 1 at
+ff_hot against the limit of 60, while the row read 68.8 degrees unloaded. The
+load lowers the op-amp's output pole towards its crossing. Bench stability now
+carries the wire and the next stage on OUT, and the second op-amp's Miller
+capacitor grew from 1.2 to 1.6 pF (wc 28). A trial at ff_hot with a stronger
+output stage (nout 6) gave 64 degrees for 10 uA more, so only the capacitor
+changed. The table gives the margins in degrees from bench stability with the
+load, run alone with ``signoff sim`` on the schematic at commits 6425c3f
+(before) and 8017c76 (after).
+
+===============  ===========  ===========  ===========  ===========  ===========  ===========
+Op-amp, phase    tt before    tt after     ss_cold      ss_cold      ff_hot       ff_hot
+                                           before       after        before       after
+===============  ===========  ===========  ===========  ===========  ===========  ===========
+first, phase 1   75.73        75.74        82.30        82.31        68.85        68.86
+first, phase 2   78.55        78.55        85.44        85.44        71.18        71.18
+second, phase 1  64.07        72.48        71.37        79.38        56.14        65.14
+second, phase 2  65.67        73.71        72.90        80.34        58.01        66.72
+===============  ===========  ===========  ===========  ===========  ===========  ===========
+
+The capacitor draws no current. Bench current at tt read an active current of
+306.6 uA at 8017c76 against 306.5 uA at e3f6b32, and the difference belongs to
+the clock generator's change in the next note. Bench top at tt at 8017c76,
+after both changes, read a settling error of 0.0257 % and a gain of 19.961,
+against 0.0273 % and 19.971 in the clean-clone run of 3b22566.
+
+Phases closer than the switches allow
+-------------------------------------
+
+The note on the slow clock generator gave 0.3 ns of non-overlap from a deck of
+the generator alone at tt, while on the real switches the gap read about
+100 ps at ff_hot. Bench phases now times both phase pairs on the switches that
+they drive in the channel, from the later of the ending phase's NMOS line
+falling through 10 % and its PMOS line rising through 90 %, to the earlier of
+the starting early phase's lines crossing the same levels. Its row nonoverlap
+asks for at least 100 ps at every corner.
+
+The latch started each phase from the other phase's NMOS line, while that
+phase's PMOS line, the last of its four lines, was still rising. Each line
+also runs about 200 um along the switches, about 20 fF of wire that no deck
+held. With that wire on every phase and reset line the gap fell to 36 ps at
+ss_cold. Each side of the latch now waits, through a small inverter, for the
+other side's PMOS line, and the early phase's first inverter is 1.5 um long
+rather than 1 um, which left 154 ps at ff_hot. The table gives the smallest gap
+of either pair in ps from bench phases, run alone with ``signoff sim`` on the
+schematic.
+
+===================================================  ==========  =====  =======  ======
+Circuit                                              Commit      tt     ss_cold  ff_hot
+===================================================  ==========  =====  =======  ======
+latch on the NMOS line, no wire on the lines         d740803     179.4  234.6    145.2
+the same with 20 fF of wire on every line            ed64bc6     42.0   35.7     45.1
+latch on the PMOS line, first inverter 1.5 um long   cd5c94b     296.5  397.3    259.8
+===================================================  ==========  =====  =======  ======
+
+The amplifier's pair sets the figure at every corner. Bench current at tt read
+306.6 uA active and 0.0599 uA in power-down after the change, against 306.5 uA
+and 0.0549 uA before it, from the two new inverters and the wire.
+
+IREF counted twice in the active current
+----------------------------------------
+
+Bench current added IREF's 5 uA to the supply's branch current, but the
+bench's reference source hangs on VDD, so the supply's branch already holds
+it. The active current read 311.49 uA at tt where the macro drew 306.49 uA.
+The bench now counts the supply's branch alone, and ``tests/current.test``
+fails the old deck.
+
+Truncation tolerance of the whole-channel benches
+-------------------------------------------------
+
+As the note on the output step says, the logic under d_cosim sets trtol to 1
+for the whole analysis. ``set xtrtol=7`` lifts it. The table gives the figures
+of benches top and response at tt, where the settling and response rows are
+worst, and at ss_cold, each bench's slowest corner. The gain row's worst
+corner, ff_hot, was not run at xtrtol 7. Each was run alone with ``signoff
+sim`` on the schematic of commit e3f6b32 while the machine was shared, so the
+times compare only roughly. Out is OUT - VREFD at
+balance in mV, and the filter's offset is OUT - AMP at balance referred to the
+bridge.
+
+==========================  ============  ======  ==================  ===================  ==================  ==========
+Bench and run               Settling (%)  Gain    Drop at 2 kHz (dB)  Out at balance (mV)  Filter offset (uV)  Time (min)
+==========================  ============  ======  ==================  ===================  ==================  ==========
+top tt, trtol 1             0.027277      19.971  \-                  -3.2956              -76.4               10.5
+top tt, xtrtol 7            0.024462      19.966  \-                  -2.4752              -37.7               5.5
+top ss_cold, trtol 1        0.027004      19.971  \-                  -2.2543              -34.1               16.3
+top ss_cold, xtrtol 7       0.025804      19.965  \-                  -2.3357              -38.3               9.1
+response tt, trtol 1        \-            19.957  3.2344              -3.3352              \-                  7.3
+response tt, xtrtol 7       \-            19.953  3.2203              -2.5276              \-                  4.0
+response ss_cold, trtol 1   \-            19.953  3.2184              -2.2770              \-                  11.1
+response ss_cold, xtrtol 7  \-            19.946  3.2136              -2.3540              \-                  6.0
+==========================  ============  ======  ==================  ===================  ==================  ==========
+
+Every row's figure moved by less than a tenth of its margin. The largest move
+was the drop at 2 kHz at tt, 0.014 dB against a margin of 0.266 dB. Bench
+response now runs at xtrtol 7. At tt in bench top, though, the balanced output
+moved by 0.8 mV and the filter's offset by half its value, while at trtol 1
+a balanced deck came within 13 uV of the runs at reltol 1e-4, so bench top
+keeps the trtol of 1 for the figures that the datasheet quotes at balance.

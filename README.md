@@ -70,9 +70,10 @@ At the typical corner without mismatch, the bridge gave 169.7 uV/K at STIM 255 a
 | vref | settled output of the trim DAC and decoders at each of the 256 TRIM codes, stepped up every 4 us in one backward-Euler transient from the operating point at code 0 |
 | trim | the production trim procedure in `trim/trim.tcl`, run by `trim/bench.tcl` against one ngspice process that keeps its mismatch draw, then the trimmed offset at the four corners of temperature and supply and the trim range, about 17 simulated readings a run, each an operating point in the autozero phase and 2.45 us of transient through the amplify phase, solved with Sparse 1.3 at trtol 28. The first operating point starts with gmin stepping, and the others start Newton iterations from the transistor voltages of the one before |
 | top | the whole channel from power-down with the logic as its gate netlist in Icarus through ngspice's d_cosim: the sensor at 96 C (+15 mV across the bridge) until 1.2 ms, then at 0 C (balanced) until 2.2 ms |
-| response | the whole channel with the logic as its gate netlist in Icarus through ngspice's d_cosim: balanced until 0.4 ms, then a 30 K swing at 2 kHz about 96 C, read from 1.05 ms, with the DC gain and the 2 kHz gain from the samples at the end of φ2 over one period |
+| response | the whole channel with the logic as its gate netlist in Icarus through ngspice's d_cosim: balanced until 0.4 ms, then a 30 K swing at 2 kHz about 96 C, read from 1.05 ms, with the DC gain and the 2 kHz gain from the samples at the end of φ2 over one period, at xtrtol 7 in place of the trtol of 1 that the logic under d_cosim sets |
 | current | the whole channel at STIM = 255, then in power-down |
-| stability | loop gain of every feedback loop by Middlebrook's injection, with the switches held in each phase |
+| stability | loop gain of every feedback loop by Middlebrook's injection, with the switches held in each phase, swept from 0.1 Hz, with OUT loaded by its wire and the next stage's 1 pF |
+| phases | the clock generator, amplifier and filter with their switches, timing the gap between the phases of both pairs at the 10 % and 90 % points of the switch lines |
 | rewake | the sequencer's cell transistors, woken, with EN dropped during the wake-up and raised again |
 | model | block simulations at the corner that give the model's parameters (both DACs, the excitation's settling, three amplifier copies, the power-down macro, and the biquad's capacitor ratios), two transistor copies of the amplifier and filter driven 15 mV either way for the channel gain, and the model in Icarus on the top bench's stimulus, by `model/bench.tcl` |
 | logic | the self-checking bench `tests/logic_bench.sv` around the model in Icarus, with EN rising at 23 phases of the clock, dropped in every state of the sequence, both decoders at all eight codes, and the reset test, once with no corner |
@@ -92,7 +93,7 @@ On a fresh machine these two commands do all the set-up, each building what it n
 | Command | What it does |
 |---|---|
 | `make top` | Builds the logic netlist, the bench clock and the ladder core layout, and runs the whole channel at the typical corner: wake-up from power-down with the sensor at 96 C (+15 mV across the bridge), then balanced. It prints the reading, the settling error 1 ms after wake-up and the gain. |
-| `make test` | Builds what the tests need and runs the unit tests of the trim procedure, its bench driver, the logic's SPICE writing, the flow's report reader, the model bench's measures, the noise estimate, the linearity and response measures, the readings of the dac and vref benches and the bench clock, and the Icarus bench of the logic. |
+| `make test` | Builds what the tests need and runs the unit tests of the trim procedure, its bench driver, the logic's SPICE writing, the flow's report reader, the model bench's measures, the noise estimate, the linearity, response, top and current measures, the stability reading, the readings of the dac, vref and phases benches and the bench clock, and the Icarus bench of the logic. |
 
 Other targets serve the design work:
 
