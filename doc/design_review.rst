@@ -335,10 +335,11 @@ another run.
        FILTER_OFFSET_FIGURES ``tests/top.test`` checks the reading on a known
        deck.
    * - 18
-     - The clock generator's non-overlap on the real switches read about
-       100 ps at ff_hot, against the 0.3 ns that a deck of the generator
-       alone gave at tt. With the 20 fF of wire that each phase line carries
-       along the switches, the gap fell to 36 ps at ss_cold.
+     - The clock generator's non-overlap on the real switches read 100 ps
+       at ff_hot between the 10 % points of the lines, against the 0.3 ns
+       that a deck of the generator alone gave at tt. With the 20 fF of
+       wire that each phase line carries along the switches, bench phases
+       read 36 ps at ss_cold.
      - serious
      - The phase and reset lines carry their estimated wire in the amplifier
        and the biquad. Each side of the latch waits for the other side's

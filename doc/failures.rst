@@ -567,8 +567,8 @@ Phases closer than the switches allow
 -------------------------------------
 
 The note on the slow clock generator gave 0.3 ns of non-overlap from a deck of
-the generator alone at tt, while on the real switches the gap read about
-100 ps at ff_hot. Bench phases now times both phase pairs on the switches that
+the generator alone at tt, while a deck of the review on the real switches read
+100 ps at ff_hot between the 10 % points of the lines. Bench phases now times both phase pairs on the switches that
 they drive in the channel, from the later of the ending phase's NMOS line
 falling through 10 % and its PMOS line rising through 90 %, to the earlier of
 the starting early phase's lines crossing the same levels. Its row nonoverlap
@@ -592,7 +592,8 @@ the same with 20 fF of wire on every line            ed64bc6     42.0   35.7    
 latch on the PMOS line, first inverter 1.5 um long   cd5c94b     296.5  397.3    259.8
 ===================================================  ==========  =====  =======  ======
 
-The amplifier's pair sets the figure at every corner. Bench current at tt read
+After the change the amplifier pair's gap from phase 1 to phase 2 sets the
+figure at every corner. Bench current at tt read
 306.6 uA active and 0.0599 uA in power-down after the change, against 306.5 uA
 and 0.0549 uA before it, from the two new inverters and the wire.
 
@@ -637,3 +638,19 @@ response now runs at xtrtol 7. At tt in bench top, though, the balanced output
 moved by 0.8 mV and the filter's offset by half its value, while at trtol 1
 a balanced deck came within 13 uV of the runs at reltol 1e-4, so bench top
 keeps the trtol of 1 for the figures that the datasheet quotes at balance.
+
+Power-down operating point after the latch change
+-------------------------------------------------
+
+After the clock generator's latch came to wait for the PMOS lines, the model
+bench's power-down deck at tt failed dynamic and true gmin stepping and source
+stepping, fell back to a transient operating point and did not end within
+20 minutes in the clean-clone run of 98817a6. The same deck with the earlier
+clock generator converged at once and read 0.015 uA. At ss_cold the operating
+point converged but read 2.13 uA, a state that a transient from power-up does
+not reach. The deck now ramps the supplies with EN low, runs 40 us of
+transient from zero and averages the currents over the last 10 us. With the
+netlists of 98817a6 that deck read 0.0177 uA at tt, 0.0012 uA at ss_cold and
+12.4 uA at ff_hot, in about 20 s of one core each. The specification's
+power-down row is taken at tt by bench current, and the 12.4 uA at ff, 1.98 V
+and 125 C is leakage that no row limits.

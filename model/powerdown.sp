@@ -11,9 +11,11 @@ Model blocks: the whole macro in power-down, EN low
 .include "@ROOT@/spice/durtrim.spice"
 .include "@ROOT@/benches/sensor.sp"
 
-* supplies, reference and a reference current source that is off, with 20 Mohm across it
-vsupply vdd 0 {vdd}
-vreference reference 0 0.6
+* supplies and codes ramp up together with EN low, the reference current source off, with 20 Mohm across it
+* The current comes from a transient, since at tt the operating point of the macro in power-down
+* fails every stepping method and falls back to a transient, which the model bench refuses.
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vreference reference 0 pwl(0 0 1u 0.6)
 rreference reference vrefd 20
 venable en 0 0
 vclock clk 0 0
@@ -21,7 +23,7 @@ ireference vdd iref 0
 rsource iref 0 20meg
 
 * codes, STIM = 255 and TRIM = 128
-vhigh high 0 {vdd}
+vhigh high 0 pwl(0 0 1u {vdd})
 vlow low 0 0
 
 vtemperature temperature 0 0
@@ -33,8 +35,13 @@ cload out 0 1p
 
 .control
 set num_threads=1
-op
-let powerdown_current = abs(i(vsupply)) + abs(i(vreference)) + abs(v(iref))/20meg
+tran 100n 40u uic
+
+* average over the last 10 us
+meas tran supply avg i(vsupply) from=30u to=40u
+meas tran reference avg i(vreference) from=30u to=40u
+meas tran iref_voltage avg v(iref) from=30u to=40u
+let powerdown_current = abs(supply) + abs(reference) + abs(iref_voltage)/20meg
 print powerdown_current
 .endc
 .end
