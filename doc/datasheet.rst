@@ -120,29 +120,21 @@ The procedure's reading is AMP minus VREFD, the amplifier's output ahead of the 
 specification's offset rows are taken. AMP is not a pin, so the trim bench reads it from the
 simulation. A tester that reads OUT instead also trims out the filter's own offset, OUT minus AMP
 at balance, and the trimmed offset at AMP then differs by that amount. Bench top prints it
-referred to the bridge as filter_offset_uv at each corner. FILTER_OFFSET_SENTENCE
+referred to the bridge as filter_offset_uv at each corner. In the clean-clone run of e0516ce it
+read -76.3 uV at tt, -31.9 uV at ss_cold and -149.9 uV at ff_hot.
 
 Specification
 -------------
 
-Every figure below comes from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 14fa4c5,
-except the model, logic and flow rows, which come from ``signoff sim`` runs of their benches in this
-tree. The benches dac, vref, trim, top and response hold the ladder core as extracted from its
-layout. Every other block is its schematic. Since the run of e4b1fb9, bench response holds the
-logic as its gate netlist in Icarus through ngspice's d_cosim, and every other bench that holds the
-logic holds its transistors. Bench top has held the gate netlist as well since its settling error
-was found to hold an error of the solver, and the README gives the figures of that later run. Rows with samples hold 20 mismatch seeds at each of
-their corners. The margin is the distance from the worst figure to the nearer limit. The later
-clean-clone run of e4b1fb9 met every row as well, and the README lists its figures. Several rows
-moved between the two runs. In between, the logic was synthesised again and its netlist written by
-Yosys, the only change to the simulated circuits, and the DAC bench came to step its codes. The worst settling error fell from 0.358 % at ff_hot to 0.251 % at tt, the worst
-trimmed offset from 86.5 to 75.6 uV, and the power-down current from 0.059 to 0.055 uA. DNL, INL
-and the phase margins read the same. The clean-clone run of 5def763 met every row too, and the README's
-figures now come from it. Against the run of e4b1fb9 only the trim and response rows moved, since
-the trim procedure now picks STIM before its one search and bench response holds the logic in
-Icarus. The worst trimmed offset read 76.7 against 75.6 uV, the trimmed offset at the process corners
-22.5 against 22.4 uV, the trim range 12.336 against 12.335 mV, and the response 3.2336 against
-3.2254 dB, worst at tt in both.
+Every figure below comes from the ``signoff run`` of ``.ci/run`` on a clean clone of commit e0516ce,
+which passed with both configurations at SIGNOFF PASS. The benches dac, vref, trim, top and
+response hold the ladder core as extracted from its layout. Every other block is its schematic.
+Benches top and response hold the logic as its gate netlist in Icarus through ngspice's d_cosim,
+and every other bench that holds the logic holds its transistors. Rows with samples hold 20
+mismatch seeds at each of their corners. The margin is the distance from the worst figure to the
+nearer limit. Bench stability loads OUT with its 100 fF of wire and the next stage's 1 pF, and
+bench current counts the reference current into IREF once. The figures of earlier runs are in the
+history of this document.
 
 .. list-table::
    :header-rows: 1
@@ -173,39 +165,39 @@ Icarus. The worst trimmed offset read 76.7 against 75.6 uV, the trimmed offset a
      - extracted core
    * - Output error 1 ms after wake-up
      - at most 1 %
-     - 0.358 %
-     - 0.642 %
-     - ff_hot
+     - 0.0257 %
+     - 0.974 %
+     - tt
      - extracted core
    * - Untrimmed gain at typical
      - 19.8 to 20.2
-     - 19.959
-     - 0.159
+     - 19.961
+     - 0.161
      - tt
      - extracted core
    * - Untrimmed gain at every corner
      - 19.4 to 20.6
-     - 19.959
-     - 0.559
-     - tt
+     - 19.961
+     - 0.561
+     - ff_hot
      - extracted core
    * - Response at 2 kHz below DC
      - 2.5 to 3.5 dB
-     - 3.222 dB
-     - 0.278 dB
-     - tt
+     - 3.2325 dB
+     - 0.2675 dB
+     - ff_hot
      - extracted core
    * - Offset after trim over temperature and supply
      - at most 250 uV
-     - 86.5 uV
-     - 163.5 uV
-     - tt, seed 12
+     - 72.4 uV
+     - 177.6 uV
+     - tt, seed 3
      - extracted core
    * - Offset after trim at the process corners
      - at most 250 uV
-     - 34.0 uV
-     - 216.0 uV
-     - ff_hot
+     - 19.8 uV
+     - 230.2 uV
+     - ss_cold
      - extracted core
    * - Trim range, smaller direction
      - at least 10 mV
@@ -221,45 +213,51 @@ Icarus. The worst trimmed offset read 76.7 against 75.6 uV, the trimmed offset a
      - extracted core
    * - Active current without the excitation
      - at most 500 uA
-     - 311.5 uA
-     - 188.5 uA
+     - 306.6 uA
+     - 193.4 uA
      - tt
      - schematic
    * - Power-down current
      - at most 1 uA
-     - 0.059 uA
-     - 0.941 uA
+     - 0.060 uA
+     - 0.940 uA
      - tt
      - schematic
    * - Phase margin of the stimulus servo
      - at least 45 deg
-     - 83.4 deg
-     - 38.4 deg
+     - 55.4 deg
+     - 10.4 deg
      - ff_hot
      - schematic
    * - Phase margin of the trim loop
      - at least 60 deg
-     - 79.1 deg
-     - 19.1 deg
+     - 79.0 deg
+     - 19.0 deg
      - ff_hot
      - schematic
    * - Phase margin of the amplifier
      - at least 60 deg
-     - 70.8 deg
-     - 10.8 deg
+     - 70.0 deg
+     - 10.0 deg
      - ff_hot
      - schematic
-   * - Phase margin of the filter op-amps
+   * - Phase margin of the filter op-amps, OUT loaded
      - at least 60 deg
-     - 70.3 deg
-     - 10.3 deg
+     - 65.1 deg
+     - 5.1 deg
+     - ff_hot
+     - schematic
+   * - Gap between the clock phases
+     - at least 100 ps
+     - 259.8 ps
+     - 159.8 ps
      - ff_hot
      - schematic
    * - Model gain against the transistors
      - at most 2 %
-     - 0.089 %
-     - 1.91 %
-     - ss_cold
+     - 0.082 %
+     - 1.918 %
+     - ff_hot
      - model and schematic
    * - Model gain from block parameters
      - 19.4 to 20.6
@@ -297,6 +295,18 @@ Icarus. The worst trimmed offset read 76.7 against 75.6 uV, the trimmed offset a
      - 0.127 ns
      - fast
      - routed layout
+   * - READY's edge after EN is dropped in the wake-up and raised again
+     - 190
+     - 190
+     - none
+     - tt
+     - schematic
+   * - Wrong steps of the sequence, and outputs high while EN is low
+     - 0
+     - 0
+     - none
+     - tt
+     - schematic
 
 The stretch rows are met as well. DNL is within 0.5 LSB and the trimmed offset within 100 uV.
 
@@ -337,8 +347,8 @@ STIM 255 and the blocks running, averaged over the last 50 us of the 0.95 ms cha
 
 Each op-amp's current holds the 5 uA of its bias branch, which the architecture books to the bias
 block. The DACs' budgets add the architecture's op-amp budget and the ladder core's 32 uA. The
-whole macro in the current bench drew 311.5 uA without the excitation at tt, in the clean-clone run
-of 14fa4c5.
+whole macro in the current bench drew 306.6 uA without the excitation at tt, with the reference
+current counted once, in the clean-clone run of e0516ce.
 
 Drawn core
 ----------

@@ -302,7 +302,8 @@ another run.
      - Bench stability loads OUT with the wire and the next stage, and the
        second op-amp's Miller capacitor is 1.6 pF rather than 1.2 pF. The
        pin tables rate OUT for 1 pF beside the macro's own wire.
-     - Bench stability at every corner. The second op-amp read 72.5 and 73.7
+     - Bench stability at every corner in the clean-clone run of e0516ce.
+       The second op-amp read 72.5 and 73.7
        degrees in phases 1 and 2 at tt, 79.4 and 80.3 at ss_cold and 65.1
        and 66.7 at ff_hot, where the first op-amp's 68.9 degrees is
        unchanged. pm_filter is 65.1 degrees at ff_hot.
@@ -331,8 +332,9 @@ another run.
        what a reading of OUT adds. Bench top prints the filter's offset,
        OUT minus AMP at balance referred to the bridge, as
        filter_offset_uv.
-     - Bench top at every corner in the clean-clone run of FINAL_COMMIT.
-       FILTER_OFFSET_FIGURES ``tests/top.test`` checks the reading on a known
+     - Bench top at every corner in the clean-clone run of e0516ce, which
+       read -76.3 uV at tt, -31.9 uV at ss_cold and -149.9 uV at ff_hot.
+       ``tests/top.test`` checks the reading on a known
        deck.
    * - 18
      - The clock generator's non-overlap on the real switches read 100 ps
@@ -345,8 +347,9 @@ another run.
        and the biquad. Each side of the latch waits for the other side's
        PMOS line, and the early phase's first inverter is 1.5 um long.
      - Bench phases times both pairs on their switches, and its row
-       nonoverlap asks for 100 ps at every corner. The smallest gap was
-       296.5 ps at tt, 397.3 ps at ss_cold and 259.8 ps at ff_hot.
+       nonoverlap asks for 100 ps at every corner. In the clean-clone run
+       of e0516ce the smallest gap was 296.5 ps at tt, 397.3 ps at ss_cold
+       and 259.8 ps at ff_hot.
        ``tests/phases.test`` checks its measures on known, reversed and
        overlapping phases and on a lost edge.
    * - 19
@@ -354,5 +357,6 @@ another run.
        already holds it, so the active current read 5 uA high.
      - minor
      - The bench counts the supply's branch alone.
-     - Bench current at tt read 306.6 uA. ``tests/current.test`` fails the
+     - Bench current at tt read 306.6 uA in the clean-clone run of e0516ce.
+       ``tests/current.test`` fails the
        old deck and passes the new one.

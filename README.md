@@ -20,7 +20,7 @@ The stimulus DAC's ladder core, dac_core, is also drawn. `layout/dac_core.tcl` d
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 3b22566, as ngspice simulated the netlists. The benches dac, vref, trim, top and response hold the ladder core as extracted from its layout, with wire capacitance only, and every other block as its schematic. So the rows of DNL, INL, excitation, settling, gain, response, offset, trim range and VREF step come from the extracted core, although signoff's status column calls every such run "on the schematic". Rows with samples hold 20 mismatch seeds at each of their corners. The model rows come from the model bench, which simulates its blocks on transistors and runs the model in Icarus, so signoff's column calls them "on the schematic" too. The logic rows come from the RTL bench around the model and the flow rows from the routed layout of the logic block. The last two rows are the project's own, for the wake-up with EN dropped.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit e0516ce, as ngspice simulated the netlists. The benches dac, vref, trim, top and response hold the ladder core as extracted from its layout, with wire capacitance only, and every other block as its schematic. So the rows of DNL, INL, excitation, settling, gain, response, offset, trim range and VREF step come from the extracted core, although signoff's status column calls every such run "on the schematic". Rows with samples hold 20 mismatch seeds at each of their corners. The model rows come from the model bench, which simulates its blocks on transistors and runs the model in Icarus, so signoff's column calls them "on the schematic" too. The logic rows come from the RTL bench around the model and the flow rows from the routed layout of the logic block. The last three rows are the project's own, two for the wake-up with EN dropped and one for the gap between the clock phases. Bench stability loads OUT with its wire and the next stage's 1 pF, and bench current counts the reference current into IREF once.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -28,24 +28,24 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | Stimulus DAC INL, worst code, endpoint line | at most 1 | 0.42245 | LSB | ss_cold sample 5 | 0.03471 | 0.42245 | met on the schematic |
 | Stimulus DAC DNL, stretch | at most 0.5 | 0.32573 | LSB | ss_cold sample 5 | 0.034653 | 0.32573 | met on the schematic (stretch) |
 | Excitation at code 255, reported | no limit | 510.21 | uA | tt | 464.6 | 559.51 | measured on the schematic (stretch) |
-| Output error 1 ms after wake-up, share of the final step | at most 1 | 0.027277 | % | tt | 0.027004 | 0.027277 | met on the schematic |
-| Untrimmed bridge-to-output gain at typical | at least 19.8, at most 20.2 | 19.971 | V/V | tt | 19.971 | 19.971 | met on the schematic |
-| Untrimmed bridge-to-output gain at every corner | at least 19.4, at most 20.6 | 19.957 | V/V | ff_hot | 19.957 | 19.971 | met on the schematic |
-| Response at 2 kHz below the DC gain | at least 2.5, at most 3.5 | 3.2344 | dB | tt | 3.2184 | 3.2344 | met on the schematic |
-| Bridge-referred offset after trim at 27 C and 1.8 V, worst over -40 to 125 C and 1.62 to 1.98 V | at most 250 | 81.468 | uV | tt sample 12 | 9.881 | 81.468 | met on the schematic |
-| Bridge-referred offset after trim, process corners without mismatch | at most 250 | 21.43 | uV | ff_hot | 14.936 | 21.43 | met on the schematic |
-| Bridge-referred offset after trim, stretch | at most 100 | 81.468 | uV | tt sample 12 | 9.881 | 81.468 | met on the schematic (stretch) |
-| Bridge-referred offset before trim, reported | no limit | 61.649 | uV | tt sample 1 | -970.9 | 775.86 | measured on the schematic (stretch) |
+| Output error 1 ms after wake-up, share of the final step | at most 1 | 0.025735 | % | tt | 0.025205 | 0.025735 | met on the schematic |
+| Untrimmed bridge-to-output gain at typical | at least 19.8, at most 20.2 | 19.961 | V/V | tt | 19.961 | 19.961 | met on the schematic |
+| Untrimmed bridge-to-output gain at every corner | at least 19.4, at most 20.6 | 19.961 | V/V | ff_hot | 19.961 | 19.974 | met on the schematic |
+| Response at 2 kHz below the DC gain | at least 2.5, at most 3.5 | 3.2325 | dB | ff_hot | 3.2046 | 3.2325 | met on the schematic |
+| Bridge-referred offset after trim at 27 C and 1.8 V, worst over -40 to 125 C and 1.62 to 1.98 V | at most 250 | 72.406 | uV | tt sample 3 | 14.64 | 72.406 | met on the schematic |
+| Bridge-referred offset after trim, process corners without mismatch | at most 250 | 19.79 | uV | ss_cold | 18.912 | 19.79 | met on the schematic |
+| Bridge-referred offset after trim, stretch | at most 100 | 72.406 | uV | tt sample 3 | 14.64 | 72.406 | met on the schematic (stretch) |
+| Bridge-referred offset before trim, reported | no limit | 41.782 | uV | tt sample 1 | -961.82 | 765.42 | measured on the schematic (stretch) |
 | Trim range referred to the bridge, smaller of the two directions | at least 10 | 12.335 | mV | ff_hot | 12.335 | 12.366 | met on the schematic |
 | Smallest VREF step between adjacent trim codes | at least 0 | 307.48 | uV | tt sample 16 | 307.48 | 369.2 | met on the schematic |
-| Active current excluding the excitation, STIM = 255 | at most 500 | 311.49 | uA | tt | 311.49 | 311.49 | met on the schematic |
-| Power-down current, EN low | at most 1 | 0.054933 | uA | tt | 0.054933 | 0.054933 | met on the schematic |
+| Active current excluding the excitation, STIM = 255 | at most 500 | 306.61 | uA | tt | 306.61 | 306.61 | met on the schematic |
+| Power-down current, EN low | at most 1 | 0.059883 | uA | tt | 0.059883 | 0.059883 | met on the schematic |
 | Phase margin of the stimulus DAC servo, worst code | at least 45 | 55.358 | deg | ff_hot | 55.358 | 59.55 | met on the schematic |
 | Phase margin of the trim DAC loop, worst code | at least 60 | 78.983 | deg | ff_hot | 78.983 | 86.126 | met on the schematic |
 | Phase margin of the CDS amplifier, worse of its two phases | at least 60 | 70.026 | deg | ff_hot | 70.026 | 75.604 | met on the schematic |
-| Phase margin of the biquad op-amps, worst op-amp and phase | at least 60 | 68.831 | deg | ff_hot | 68.831 | 82.292 | met on the schematic |
-| Model channel gain against the transistors | at most 2 | 0.0885 | % | ss_cold | 0.068 | 0.0885 | met on the schematic |
-| Model channel gain from block parameters at the corner | at least 19.4, at most 20.6 | 19.94 | V/V | ff_hot | 19.94 | 19.962 | met on the schematic |
+| Phase margin of the biquad op-amps, worst op-amp and phase | at least 60 | 65.144 | deg | ff_hot | 65.144 | 79.382 | met on the schematic |
+| Model channel gain against the transistors | at most 2 | 0.082 | % | ff_hot | 0.0376 | 0.082 | met on the schematic |
+| Model channel gain from block parameters at the corner | at least 19.4, at most 20.6 | 19.94 | V/V | ff_hot | 19.94 | 19.961 | met on the schematic |
 | Failures of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the logic block | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -53,6 +53,7 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | Worst hold slack, slow and fast corners, 5 percent derate | at least 0 | 0.1267 | ns | tt | 0.1267 | 0.1267 | met |
 | Clock edge of READY after EN is dropped during the wake-up and raised again | at least 190, at most 190 | 190 |  | tt | 190 | 190 | met on the schematic |
 | Wrong steps of the sequence in the first and the second wake, and outputs left high while EN is low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Least gap between one phase's switches turning off and the other's early switches turning on, both pairs and both directions | at least 100 | 259.84 | ps | ff_hot | 259.84 | 397.34 | met on the schematic |
 
 The drawn ladder core has its own configuration, and in the same run it met its row on the extracted layout with zero DRC errors and an LVS match.
 
@@ -112,22 +113,23 @@ Other targets serve the design work:
 | `make records` | does both, and first runs the `model` bench at each corner when its parameters are missing or stale, about five minutes each |
 | `make plots` | draws `doc/plots/dnl_inl.png` and `doc/plots/vref.png` from the `dac` and `vref` benches at tt, and `doc/plots/response.png` and `doc/plots/wake.png` from the model at tt, with matplotlib in a venv under `build/venv` |
 
-`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. `.ci/run` starts the configurations at once and prints each log when all have ended. On a clean clone of commit 14fa4c5, before the model, logic and flow benches, it took 2351 s, 39.2 minutes, on this machine's 8 cores. On a clean clone of commit e4b1fb9, with those benches, it passed in 6916 s, and CI's own run of the next commit did not end within its 7200 s. On a clean clone of commit 5def763, where the trim procedure picks STIM before its one offset search and bench response runs the logic in Icarus, it passed with both configurations at SIGNOFF PASS in 6327 s, 105 minutes, on the same 8 cores. The channel configuration's spec runs took 5688 s and its four faults 626 s. So CI does not meet its aim of 40 minutes here. The spec runs added up to about 737 core-minutes, led by trim at 192, top at 164, dac at 124 and response at 120, and eight cores ended them within 3 % of that total divided by eight, so no order of the runs would end them much sooner. Bench top, whose deck did not change, took 164 core-minutes against 157 in the run of e4b1fb9. The document Design failures, sections CI beyond its time limit and CI beyond its time limit again, gives the figures. On a clean clone of commit d7866ea here, the channel configuration's spec runs took 2474 s and added up to 321 core-minutes. After the cut of the sign-off work, a clean clone of commit 3b22566 passed `.ci/run` with an empty HOME and both configurations at SIGNOFF PASS in 1864 s, 31 minutes, on the same 8 cores, while one other simulation shared the machine for part of the run. Its spec runs added up to 201.5 core-minutes, 63 % of those of d7866ea, so the cut to a third is not reached, and its longest run, top at ss_cold, took 21.6 minutes against 32.7. The document Design failures, section Sign-off work cut, gives the figures.
+`.ci/run` does what CI does: it installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails unless every verdict is PASS or OPEN. `.ci/run` starts the configurations at once and prints each log when all have ended. On a clean clone of commit 14fa4c5, before the model, logic and flow benches, it took 2351 s, 39.2 minutes, on this machine's 8 cores. On a clean clone of commit e4b1fb9, with those benches, it passed in 6916 s, and CI's own run of the next commit did not end within its 7200 s. On a clean clone of commit 5def763, where the trim procedure picks STIM before its one offset search and bench response runs the logic in Icarus, it passed with both configurations at SIGNOFF PASS in 6327 s, 105 minutes, on the same 8 cores. The channel configuration's spec runs took 5688 s and its four faults 626 s. So CI does not meet its aim of 40 minutes here. The spec runs added up to about 737 core-minutes, led by trim at 192, top at 164, dac at 124 and response at 120, and eight cores ended them within 3 % of that total divided by eight, so no order of the runs would end them much sooner. Bench top, whose deck did not change, took 164 core-minutes against 157 in the run of e4b1fb9. The document Design failures, sections CI beyond its time limit and CI beyond its time limit again, gives the figures. On a clean clone of commit d7866ea here, the channel configuration's spec runs took 2474 s and added up to 321 core-minutes. After the cut of the sign-off work, a clean clone of commit 3b22566 passed `.ci/run` with an empty HOME and both configurations at SIGNOFF PASS in 1864 s, 31 minutes, on the same 8 cores, while one other simulation shared the machine for part of the run. Its spec runs added up to 201.5 core-minutes, 63 % of those of d7866ea, so the cut to a third is not reached, and its longest run, top at ss_cold, took 21.6 minutes against 32.7. The document Design failures, section Sign-off work cut, gives the figures. A clean clone of commit e0516ce, where bench stability loads OUT, bench phases is new and bench response runs at xtrtol 7, passed `.ci/run` with an empty HOME and both configurations at SIGNOFF PASS in 1630 s, 27 minutes, on the same 8 cores with no other simulation on the machine. Its spec runs took 1136 s and added up to 147.3 core-minutes, and its faults took 477 s. Its longest run, top at ss_cold, took 17.1 minutes, although a `signoff sim` run of bench top at tt with fewer runs beside it took 9.1 minutes, so the runs slow one another when all eight cores are busy.
 
-| Bench | Runs | Core-minutes, d7866ea | Core-minutes, 3b22566 | Longest run of 3b22566 (min) |
-|---|---|---|---|---|
-| top | 3 | 97.5 | 60.6 | 21.6 |
-| response | 3 | 52.3 | 47.7 | 16.3 |
-| trim | 23 | 70.9 | 35.4 | 2.6 |
-| dac | 63 | 44.0 | 21.5 | 0.6 |
-| vref | 60 | 30.9 | 6.4 | 0.2 |
-| model | 3 | 7.6 | 10.2 | 3.4 |
-| stability | 3 | 6.2 | 8.6 | 3.4 |
-| rewake | 3 | 8.1 | 6.6 | 2.4 |
-| current | 1 | 2.2 | 2.8 | 2.8 |
-| flow | 1 | 1.2 | 1.5 | 1.5 |
-| logic | 1 | 0 | 0 | 0 |
-| all | 164 | 321.0 | 201.5 | 21.6 |
+| Bench | Runs | Core-minutes, d7866ea | Core-minutes, 3b22566 | Core-minutes, e0516ce | Longest run of e0516ce (min) |
+|---|---|---|---|---|---|
+| top | 3 | 97.5 | 60.6 | 49.4 | 17.1 |
+| response | 3 | 52.3 | 47.7 | 21.7 | 8.0 |
+| trim | 23 | 70.9 | 35.4 | 27.0 | 1.5 |
+| dac | 63 | 44.0 | 21.5 | 14.8 | 0.4 |
+| vref | 60 | 30.9 | 6.4 | 5.4 | 0.1 |
+| model | 3 | 7.6 | 10.2 | 11.9 | 4.1 |
+| stability | 3 | 6.2 | 8.6 | 6.6 | 2.8 |
+| rewake | 3 | 8.1 | 6.6 | 5.2 | 1.9 |
+| current | 1 | 2.2 | 2.8 | 3.1 | 3.1 |
+| flow | 1 | 1.2 | 1.5 | 1.5 | 1.5 |
+| phases | 3 | none | none | 0.7 | 0.2 |
+| logic | 1 | 0 | 0 | 0 | 0 |
+| all | 167 | 321.0 | 201.5 | 147.3 | 17.1 |
 
 ## Pins
 
