@@ -73,6 +73,9 @@ let high = 0.9*supply
 * rising through 90 %, to the earlier of the starting early phase's NMOS gate rising through 10 % and
 * PMOS gate falling through 90 %. Phase 1 ends at the falling clock edges from 12.5 us and phase 2
 * at the rising edges from 15 us, where both pairs run.
+* The amplifier has no early phase-2 switch, so its gap from phase 1 to phase 2 is timed to the early
+* line that the clock generator drives unloaded, which turns on two stages before the switches' line.
+* So this gap, the smallest of the four, is shorter than the one at the amplifier's switches.
 * Each crossing is timed from its clock edge, since meas keeps only seven digits of an absolute time,
 * which is 10 ps at 12.5 us. An edge must come within 1 us of its clock edge.
 let outside = 0

@@ -314,8 +314,8 @@ Supply current
 --------------
 
 The model bench reads each block's current at its corner, each block on a supply of its own. The
-figures below come from its ``signoff sim`` run at tt that ``make records`` made in this tree, with
-STIM 255 and the blocks running, averaged over the last 50 us of the 0.95 ms chain run.
+figures below come from its run at tt in the clean-clone run of e0516ce, with STIM 255 and the
+blocks running, averaged over the last 50 us of the 0.95 ms chain run.
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +330,7 @@ STIM 255 and the blocks running, averaged over the last 50 us of the 0.95 ms cha
      - 70.6 uA
      - 60 uA
    * - clock generator
-     - 0.1 uA
+     - 0.2 uA
      - 10 uA
    * - stimulus DAC without the excitation
      - 61.7 uA

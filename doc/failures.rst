@@ -61,8 +61,9 @@ Slow clock generator in transient runs
 The first clock generator made its non-overlap and early phases with chains of
 four long-channel inverters, and each clock edge cost ngspice about 500 time
 points. The non-overlap now comes from the cross-coupled latch, and one
-long-channel inverter in each chain sets 0.3 ns of non-overlap and 0.9 ns of
-lead in a deck of the clock generator alone at tt. That halved the run time of
+long-channel inverter in each chain sets 0.3 ns of non-overlap and puts the
+early phases 0.9 ns ahead of the late ones in a deck of the clock generator
+alone at tt. That halved the run time of
 a whole-channel transient.
 
 Operating points only by gmin stepping

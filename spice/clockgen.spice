@@ -39,8 +39,8 @@ xlatch1 want2 off2 n1 vdd vss clockgen_nor
 xlatch2 want1 off1 n2 vdd vss clockgen_nor
 
 * early phases
-* The long first stage holds the early phase back after the latch. At L = 1.5 um the switches of both pairs
-* lie 260 ps apart at ff_hot, 297 ps at tt and 397 ps at ss_cold, where L = 1 um left 154 ps at ff_hot.
+* The long first stage holds the early phase back after the latch. At L = 1.5 um the smallest gap in bench
+* phases is 260 ps at ff_hot, 297 ps at tt and 397 ps at ss_cold, where L = 1 um left 154 ps at ff_hot.
 xe1a n1 e1a vdd vss clockgen_inverter wn=0.42 wp=0.42 l=1.5
 xe1b e1a p1e vdd vss clockgen_inverter wn=1 wp=2
 xe1c p1e p1eb vdd vss clockgen_inverter wn=1 wp=2
@@ -49,7 +49,8 @@ xe2b e2a p2e vdd vss clockgen_inverter wn=1 wp=2
 xe2c p2e p2eb vdd vss clockgen_inverter wn=1 wp=2
 
 * late phases, two stages behind the early ones on both edges
-* the long first stage sets the lead at mid-rail, 0.6 to 1.3 ns as a phase ends and 0.3 to 0.45 ns as it starts
+* The long first stage puts the early phase ahead of the late one at mid-rail, by 0.6 to 1.3 ns as a phase ends
+* and 0.28 to 0.45 ns as it starts, read by a copy of bench phases with mid-rail measures at tt, ss_cold and ff_hot.
 xl1a p1e l1a vdd vss clockgen_inverter wn=0.42 wp=0.42 l=1
 xl1b l1a p1 vdd vss clockgen_inverter wn=1 wp=2
 xl1c p1 p1b vdd vss clockgen_inverter wn=1 wp=2

@@ -1,5 +1,5 @@
 * Both pairs with ramps of 1 ns from rail to rail, so each crossing of 10 % or 90 % lies 0.1 ns from one end
-* of its ramp. Early phases lead their late phases by 0.9 ns. At even edges the ending NMOS gate is the later
+* of its ramp. Early phases run 0.9 ns ahead of their late phases. At even edges the ending NMOS gate is the later
 * to turn off and the starting NMOS gate the earlier to turn on, at odd edges the PMOS gates. Gaps in ps:
 * amp 1 to 2 of 300 250 400 350, amp 2 to 1 of 450 500 350 400, filt 1 to 2 of 600 550 500 650 and filt 2 to 1
 * of 400 300 450 350.
