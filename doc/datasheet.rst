@@ -10,7 +10,7 @@ correlated-double-sampling switched-capacitor amplifier with a gain of 20 takes 
 and subtracts a trim reference from a second DAC. A second-order switched-capacitor Butterworth
 filter with a 2 kHz cutoff follows at the 200 kHz clock. A small logic block wakes the channel in
 steps after EN rises and raises READY once the reading has settled. Between readings EN is low and
-the channel draws well under 1 uA.
+the channel draws well under 1 uA at the typical corner, and more at 125 C from leakage.
 
 The circuits are hand-written SPICE on the kit's devices. The ladder core of both DACs is drawn in
 Magic. The logic is SystemVerilog on sky130_fd_sc_hd. A timed real-number SystemVerilog model of the
@@ -30,7 +30,8 @@ Pins
      - 1.62 to 1.98 V
    * - EN
      - input
-     - high for a reading, low for power-down and an asynchronous reset of the sequencer
+     - high for a reading, low for power-down and an asynchronous reset of the sequencer. EN must be
+       low while VDD rises, since the sequencer has no power-on reset.
    * - CLK
      - input
      - 200 kHz clock, phase 1 while high and phase 2 while low
@@ -42,10 +43,13 @@ Pins
      - offset trim code, 128 gives no trim
    * - IREF
      - input
-     - 5 uA reference current into the pin, shorted to VSS inside while the bias is off
+     - 5 uA reference current into the pin. The system switches it off while EN is low, since the pin
+       is then shorted to VSS inside and a source left on flows there.
    * - VREFD
      - input
-     - 0.60 V reference, the analog ground of the amplifier and filter and the DACs' dump potential
+     - 0.60 V reference, the analog ground of the amplifier and filter and the DACs' dump potential.
+       It must come from a source of 20 ohm or less, as in every bench, because it carries the DACs'
+       dump currents, which change with the codes.
    * - POSST
      - output
      - excitation into the top of the bridge

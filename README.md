@@ -136,12 +136,12 @@ Other targets serve the design work:
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| EN | input | high: active; low: power-down and asynchronous reset of the sequencer |
+| EN | input | high: active; low: power-down and asynchronous reset of the sequencer. EN must be low while VDD rises, since the sequencer has no power-on reset. |
 | CLK | input | 200 kHz clock; φ1 is its high phase, φ2 its low phase |
 | STIM[7:0] | input | excitation code, 2 uA per LSB |
 | TRIM[7:0] | input | offset trim code, 128 gives no trim |
-| IREF | input | 5 uA reference current into the pin, shorted to VSS inside while the bias is off |
-| VREFD | input | 0.60 V reference, analog ground of the amplifier and filter and the DACs' dump potential |
+| IREF | input | 5 uA reference current into the pin. The system switches it off while EN is low, since the pin is then shorted to VSS inside and a source left on flows there. |
+| VREFD | input | 0.60 V reference, analog ground of the amplifier and filter and the DACs' dump potential. It must come from a source of 20 ohm or less, as in every bench, because it carries the DACs' dump currents, which change with the codes. |
 | POSST | output | excitation into the bridge top |
 | SIG | input | midpoint of the external half of the bridge |
 | NEGST | input | bridge return, strapped to VSS inside |
